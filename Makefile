@@ -1,0 +1,45 @@
+# Doubal build, tests and sign-off
+
+CELLS := bias rf_input gm_pair quad lo_limiter if_buffer
+XSCHEMRC := xschem/xschemrc
+NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= conv
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlist test bench signoff pending check clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem's exit code carries no meaning in batch mode, so the netlist itself is checked
+build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
+	@mkdir -p build $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $< >build/$*.xschem.log 2>&1 || true
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/$*.xschem.log; exit 1; }
+	@! grep -n "IS MISSING" $@ || { echo "missing symbol in $*"; rm -f $@; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@grep -q "^\.ends" $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+bench: netlist
+	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending (open items):"
+	@cat signoff/pending
+
+# CI and the README's test command
+check: netlist test signoff pending
+
+clean:
+	rm -rf build

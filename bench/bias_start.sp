@@ -1,0 +1,142 @@
+* bias start-up: bias with the Gm tail, the follower sinks and rf_input on a 1 us supply ramp
+
+* supply, 0 to vdd in 1 us through 1 ohm
+vsup supply 0 dc {vdd} pwl(0 0 1u {vdd})
+rsup supply vdd 1
+
+* device under test and its loads
+xbias vdd 0 vbn vcm vbuf bias
+xin rf_p rf_n vcm gate_p gate_n 0 rf_input
+xgm 0 gate_p gate_n vbn gm_p gm_n gm_pair
+xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
+xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
+
+* 200 ohm differential RF source at zero EMF
+rrfp rf_p 0 100
+rrfn rf_n 0 100
+
+* quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
+
+* IF load, 1 kohm || 2 pF differential
+rif if_p if_n 1k
+cif if_p if_n 2p
+
+
+* zero-current state of the bias core for the operating point
+.nodeset v(xbias.core_p)={vdd} v(xbias.startup)={vdd} v(xbias.core_n)=0 v(xbias.core_rb)=0
+.nodeset v(vbn)=0 v(vcm)=0 v(vbuf)=0
+
+.csparam supply_final={vdd}
+
+* The ramp starts unpowered (uic, every node at 0 V) and is integrated with
+* second-order gear. Started from ngspice's own time-zero operating point, or with
+* trapezoidal steps, the run stalls on the follower p-well junctions near 0 V.
+.option method=gear maxord=2
+
+.control
+let iref_op = 0
+let iref_dc = 0
+let iref_tran = 0
+let startup_end = 0
+let vbn_op = 0
+let vcm_op = 0
+let vbuf_op = 0
+let ibias_op = 0
+
+save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
+save i(vsup) v(supply) v(vbn) v(vcm) v(vbuf)
+save @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+
+* (b) operating point from the zero state
+op
+let iref_op = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let vcm_op = v(vcm)
+let vbuf_op = v(vbuf)
+let vbn_op = v(vbn)
+let ibias_op = -i(vsup) - @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+
+* (c) DC sweep of the supply from 0
+let points = 100
+let step_v = supply_final / points
+dc vsup 0 $&supply_final $&step_v
+let iref_sweep = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let iref_dc = iref_sweep[length(iref_sweep) - 1]
+
+* (a) supply ramp
+tran 2n 4u 0 5n uic
+let iref_wave = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let last = length(time) - 1
+let iref_tran = iref_wave[last]
+let startup_wave = @m.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
+let startup_end = startup_wave[last]
+
+* settling: first sample after the last one outside 5 % of the final value
+let reference_wave = iref_wave
+let tail_wave = @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id]
+let sink_wave = @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
+let sink_n_wave = @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+
+let final = reference_wave[last]
+let latest = vecmax(time * (abs(reference_wave - final) gt 0.05 * abs(final)))
+let reference_settled = vecmin(time + 1 * (time le latest))
+
+let final = tail_wave[last]
+let latest = vecmax(time * (abs(tail_wave - final) gt 0.05 * abs(final)))
+let tail_settled = vecmin(time + 1 * (time le latest))
+
+let final = sink_wave[last]
+let latest = vecmax(time * (abs(sink_wave - final) gt 0.05 * abs(final)))
+let sink_settled = vecmin(time + 1 * (time le latest))
+
+let final = sink_n_wave[last]
+let latest = vecmax(time * (abs(sink_n_wave - final) gt 0.05 * abs(final)))
+let sink_n_settled = vecmin(time + 1 * (time le latest))
+if sink_n_settled gt sink_settled
+  let sink_settled = sink_n_settled
+end
+
+let settled = reference_settled
+if tail_settled gt settled
+  let settled = tail_settled
+end
+if sink_settled gt settled
+  let settled = sink_settled
+end
+
+let iref_least = iref_op
+if iref_dc lt iref_least
+  let iref_least = iref_dc
+end
+if iref_tran lt iref_least
+  let iref_least = iref_tran
+end
+
+let settle_us = settled * 1e6
+let iref_ua = iref_least * 1e6
+let iref_tran_ua = iref_tran * 1e6
+let iref_op_ua = iref_op * 1e6
+let iref_dc_ua = iref_dc * 1e6
+let startup_ua = startup_end * 1e6
+let tail_ma = tail_wave[last] * 1e3
+let sink_ma = sink_wave[last] * 1e3
+let ibias_ua = ibias_op * 1e6
+echo "settle_us = $&settle_us"
+let reference_settle_us = reference_settled * 1e6
+let tail_settle_us = tail_settled * 1e6
+let sink_settle_us = sink_settled * 1e6
+echo "reference_settle_us = $&reference_settle_us"
+echo "tail_settle_us = $&tail_settle_us"
+echo "sink_settle_us = $&sink_settle_us"
+echo "iref_ua = $&iref_ua"
+echo "iref_tran_ua = $&iref_tran_ua"
+echo "iref_op_ua = $&iref_op_ua"
+echo "iref_dc_ua = $&iref_dc_ua"
+echo "startup_ua = $&startup_ua"
+echo "tail_ma = $&tail_ma"
+echo "sink_ma = $&sink_ma"
+echo "bias_ua = $&ibias_ua"
+echo "vbn_v = $&vbn_op"
+echo "vcm_v = $&vcm_op"
+echo "vbuf_v = $&vbuf_op"
+.endc
+.end

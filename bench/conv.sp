@@ -1,0 +1,78 @@
+* conv: conversion gain and power of the whole mixer
+
+.include spice/doubal.spice
+
+* -40 dBm available from 200 ohm differential is 12.65 mV peak EMF; -5 dBm from 100 ohm is 0.503 V
+.param rf_emf = 12.649m
+.param lo_emf = 0.503
+.param f_rf = 433.92e6
+.param f_lo = 423.22e6
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+vrf_p rf_src_p 0 dc 0 sin(0 {rf_emf/2} {f_rf})
+vrf_n rf_src_n 0 dc 0 sin(0 {-rf_emf/2} {f_rf})
+rrf_p rf_src_p rf_p 100
+rrf_n rf_src_n rf_n 100
+
+vlo_p lo_src_p 0 dc 0 sin(0 {lo_emf/2} {f_lo})
+vlo_n lo_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo})
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+
+* IF load: 1 kohm in parallel with 2 pF, differential
+rload if_p if_n 1k
+cload if_p if_n 2p
+
+.control
+set num_threads=1
+save vdd if_p if_n i(vsupply) xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n xdut.xgm.src_p xdut.xgm.src_n
+save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+
+* the follower coupling (Rb Cc = 0.5 us) settles from the operating point first
+tran 10p 1.5738u 1.2u
+linearize
+let t_window = time - time[0]
+let omega_if = 2*pi*10.7e6
+let v_if = v(if_p) - v(if_n)
+let in_phase = 2*mean(v_if*cos(omega_if*t_window))
+let quadrature = 2*mean(v_if*sin(omega_if*t_window))
+let if_amplitude = sqrt(in_phase^2 + quadrature^2)
+let rf_emf = 2*@vrf_p[sin][1]
+let gain_db = 20*log10(if_amplitude/rf_emf)
+let power_mw = 1000*mean(v(vdd)*(-i(vsupply)))
+echo "gain_db = $&gain_db"
+echo "power_mw = $&power_mw"
+let gm_over_id = mean(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]) / mean(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id])
+echo "gm_over_id = $&gm_over_id"
+
+* Gm drain margin, quad gate crossing and sink headroom over the window
+let gm_vds_p = v(xdut.gm_p) - v(xdut.xgm.src_p)
+let gm_vds_n = v(xdut.gm_n) - v(xdut.xgm.src_n)
+let gm_drain_margin_v = vecmin(gm_vds_p - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_n = vecmin(gm_vds_n - @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+if margin_n < gm_drain_margin_v
+  let gm_drain_margin_v = margin_n
+end
+echo "gm_drain_margin_v = $&gm_drain_margin_v"
+meas tran t_cross_a when v(xdut.lo_gate_p)=v(xdut.lo_gate_n) cross=1
+meas tran t_cross_b when v(xdut.lo_gate_p)=v(xdut.lo_gate_n) cross=2
+meas tran v_cross_a find v(xdut.lo_gate_p) at=t_cross_a
+meas tran v_cross_b find v(xdut.lo_gate_p) at=t_cross_b
+let crossing_frac = v_cross_a/mean(v(vdd))
+if v_cross_b < v_cross_a
+  let crossing_frac = v_cross_b/mean(v(vdd))
+end
+echo "crossing_frac = $&crossing_frac"
+let sink_headroom_v = vecmin(v(if_p) - @m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom_n = vecmin(v(if_n) - @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+if headroom_n < sink_headroom_v
+  let sink_headroom_v = headroom_n
+end
+echo "sink_headroom_v = $&sink_headroom_v"
+.endc
+.end

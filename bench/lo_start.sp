@@ -1,0 +1,109 @@
+* lo_start: LO limiter start-up into the quad gates
+
+* supply ramp with its source resistance
+vsup supply 0 pwl(0 0 1u {vdd})
+rsup supply vdd 1
+vlim vdd vdd_lim 0
+
+* LO source, -5 dBm from 100 ohm differential
+vlop src_p 0 sin(0 0.2515 423.22meg)
+vlon src_n 0 sin(0 -0.2515 423.22meg)
+rlop src_p lo_p 50
+rlon src_n lo_n 50
+
+xlim vdd_lim 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
+
+* quad with 1 mA pulled from each source node
+xquad vdd 0 gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
+rgmp gm_p 0 1k
+rgmn gm_n 0 1k
+
+.control
+save v(supply) v(lo_gate_p) v(lo_gate_n) i(vlim)
+let per = 200
+let tstep = 1/423.22e6/per
+tran $&tstep 4u 0 $&tstep
+
+let vfinal = -1
+meas tran vfinal find v(supply) at=3.9u
+let half = vfinal/2
+let high = 0.9*vfinal
+let low = 0.1*vfinal
+
+* design figures after settling (current over the last 100 LO periods)
+let idd_ma = -1
+meas tran idd_avg avg i(vlim) from=3.76u to=4u
+let idd_ma = idd_avg*1e3
+
+let duty_p = -1
+let duty_n = -1
+meas tran up_p when v(lo_gate_p)=$&half rise=1 td=3.76u
+meas tran down_p when v(lo_gate_p)=$&half fall=1 td=$&up_p
+meas tran next_p when v(lo_gate_p)=$&half rise=1 td=$&down_p
+let duty_p = (down_p-up_p)/(next_p-up_p)*100
+meas tran up_n when v(lo_gate_n)=$&half rise=1 td=3.76u
+meas tran down_n when v(lo_gate_n)=$&half fall=1 td=$&up_n
+meas tran next_n when v(lo_gate_n)=$&half rise=1 td=$&down_n
+let duty_n = (down_n-up_n)/(next_n-up_n)*100
+
+let diff = v(lo_gate_p)-v(lo_gate_n)
+let mid = (v(lo_gate_p)+v(lo_gate_n))/2
+let cross_up = -1
+let cross_down = -1
+meas tran cross_up find mid when diff=0 rise=1 td=3.76u
+meas tran cross_down find mid when diff=0 fall=1 td=3.76u
+let crossing_frac = cross_up/vfinal
+if cross_down < cross_up
+  let crossing_frac = cross_down/vfinal
+end
+
+let rise_ps = -1
+let fall_ps = -1
+meas tran rise_time trig v(lo_gate_p) val=$&low rise=1 td=3.76u targ v(lo_gate_p) val=$&high rise=1 td=3.76u
+meas tran fall_time trig v(lo_gate_p) val=$&high fall=1 td=3.76u targ v(lo_gate_p) val=$&low fall=1 td=3.76u
+let rise_ps = rise_time*1e12
+let fall_ps = fall_time*1e12
+
+echo "duty_p = $&duty_p"
+echo "duty_n = $&duty_n"
+echo "crossing_frac = $&crossing_frac"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "idd_ma = $&idd_ma"
+
+* settling, one LO period at a time. A period passes when each output spends
+* at least a quarter of it above 0.9 vdd and a quarter below 0.1 vdd (peaks
+* alone are not enough, since the Miller kick of the last stage overshoots the
+* rail during the ramp), and is above vdd/2 for 45 to 55 % of it.
+* settle_us is the end of the last period that fails, vdd being the final value.
+set levels = ( $&half $&high $&low )
+linearize v(lo_gate_p) v(lo_gate_n)
+let half = $levels[1]
+let high = $levels[2]
+let low = $levels[3]
+let periods = floor((length(v(lo_gate_p))-1)/per)
+let last_bad = 0
+let k = 0
+while k < periods
+  let first = k*per
+  let final = first+per-1
+  let wave_p = v(lo_gate_p)[first,final]
+  let wave_n = v(lo_gate_n)[first,final]
+  let on_p = mean(wave_p gt half)
+  let on_n = mean(wave_n gt half)
+  let full_p = (mean(wave_p gt high) ge 0.25) and (mean(wave_p lt low) ge 0.25)
+  let full_n = (mean(wave_n gt high) ge 0.25) and (mean(wave_n lt low) ge 0.25)
+  let good = full_p and full_n and (on_p ge 0.45) and (on_p le 0.55) and (on_n ge 0.45) and (on_n le 0.55)
+  if good = 0
+    let last_bad = k+1
+  end
+  let k = k+1
+end
+if k = 0
+  let last_bad = 1e6
+end
+let settle_us = last_bad*per*tstep*1e6
+
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second set of cases came from a later reading of the plan and the specification. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the input caps inside the Gm pair, a DC sweep leaves both gates at vcm, the fit gives a1 = a3 = 0 and the model rows have no value.
+     - serious
+     - The caps and gate resistors are the leaf ``rf_input``, so ``gm_pair`` has its gates as ports.
+     - Structure now. The fit tests (tanh pair, flat sweep, slope against Geff) come with the model, pending as ``model``.
+   * - R2
+     - The frozen-phase average counts gate-resistor noise and Gm flicker at 10.7 MHz, where they are far denser than around the LO harmonics. The estimate read 8 to 15 dB at tt.
+     - serious
+     - Each generator ahead of the quad is scaled by the ratio of its density at the Gm output at 433.92 MHz to that at 10.7 MHz.
+     - Estimator unit tests (analytic input network of 109 ohm and 0.56 ohm, ten times denser generator, 1/f ahead of and after an ideal commutator). The nf bench prints the corrected and uncorrected estimate with group shares.
+   * - R3
+     - At ss, 1.71 V, 85 C with res low the load drop is 1.47 times typical and a DC-coupled follower puts its sink in triode.
+     - serious
+     - Locked ss_hot corner with res low and cap high. Followers AC-coupled with gates at vbuf. RL values include the heads.
+     - conv prints sink_headroom_v beside gain_db at every corner.
+   * - R4
+     - At ss_cold constant gm pushes the pair toward weak inversion and the IIP3 falls under -8 dBm.
+     - serious
+     - Gm devices near 15 /V at tt with gm RE of 1.5.
+     - conv prints gm_over_id at every corner. The model bench will print iip3_dbm and the fitted gm/I (pending as ``model``).
+   * - R5
+     - The ramp's displacement current starts a beta multiplier without its start-up, so both bias rows could pass with the start-up removed.
+     - serious
+     - bias_start takes iref_ua as the least of the ramp run, an operating point from a zero-current nodeset and a DC sweep of vdd from 0. It prints the start-up device current.
+     - bias_start at every corner. The planted fault that removes the start-up is pending as ``fault_no_startup`` until it is entered.
+   * - R6
+     - With the quad body effect and a 0.6 vdd LO crossing, the quad source falls below the Gm source while the LO crosses.
+     - serious
+     - Limiter crossing at 0.75 vdd or above, headroom restated with the body effect, dip judged by transient.
+     - conv prints crossing_frac and gm_drain_margin_v at every corner. The nf bench prints the transient gain beside its frozen-phase gain.
+   * - R7
+     - Loading the models once a phase adds 13 minutes a corner.
+     - minor
+     - One ngspice session loops over every phase.
+     - The CI run time, recorded in the README.
+   * - R8
+     - The model's buffer pole was taken as 1 kohm x 2 pF, near 80 MHz, where the real pole is near 0.7 GHz.
+     - minor
+     - The model takes the buffer's gain and phase at 10.7 MHz from an ac run of ``if_buffer`` with its load.
+     - The model_gain row (pending as ``model``).
+   * - R9
+     - Follower and sink flicker at L = 0.15 um reaches the IF directly.
+     - minor
+     - Followers and sinks at L = 0.5 um.
+     - The nf bench's share of the if_buffer group.
+   * - S1
+     - A fifth-order odd fit over +/-0.6 V of a tanh pair with v0 = 74 mV (ss_cold, RE shorted) reads -7.9 dBm where the pair has -18.6 dBm. A cubic fit cannot read below -4.1 dBm. A seventh-order fit reads -10.3 dBm. The figure follows the fit, not the pair. We reproduced these three numbers with a least-squares fit in numpy.
+     - serious
+     - The model fits IIP3 only over the range that the two tones use (about +/-50 mV) with a stated order and a residual limit, and is tested on a tanh pair of known IIP3.
+     - Pending as ``model`` with this rule. Not simulated on the pair yet.
+   * - S2
+     - At ss_hot the Gm drain has 0.15 V of margin while a -20 dBm tone moves each load node by about 0.25 V, so the pair compresses near -20 dBm. A sweep with fixed drains and a linear load cannot show it.
+     - serious
+     - The Gm sweep for the model runs with the quad and RL connected and the LO gates held in one switched state, at each corner, and the model fits the differential load current of that sweep.
+     - Pending as ``model`` with this rule. The compression has not been simulated yet.

@@ -1,0 +1,358 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -340 0 0 {name=p2 lab=vss}
+C {opin.sym} -600 -280 0 0 {name=p3 lab=vbn}
+C {opin.sym} -600 -220 0 0 {name=p4 lab=vcm}
+C {opin.sym} -600 -160 0 0 {name=p5 lab=vbuf}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
+W=3.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=core_n}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=core_n}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {unit side of the K = 4 pair, width trimmed for 25 uA at tt} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2
+W=14
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=core_p}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=core_n}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=core_rb}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {K = 4, four fingers of MN1} 460 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 300 0 0 {name=RB1
+W=5.73
+L=10.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 270 0 1 {name=l9 lab=core_rb}
+C {lab_pin.sym} 420 330 0 1 {name=l10 lab=rb1}
+C {lab_pin.sym} 400 300 0 0 {name=l11 lab=vss}
+T {RB, five load units in series (650 ohm each), so current tracks RL} 460 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 580 300 0 0 {name=RB2
+W=5.73
+L=10.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 580 270 0 1 {name=l12 lab=rb1}
+C {lab_pin.sym} 580 330 0 1 {name=l13 lab=rb2}
+C {lab_pin.sym} 560 300 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 740 300 0 0 {name=RB3
+W=5.73
+L=10.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 740 270 0 1 {name=l15 lab=rb2}
+C {lab_pin.sym} 740 330 0 1 {name=l16 lab=rb3}
+C {lab_pin.sym} 720 300 0 0 {name=l17 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=RB4
+W=5.73
+L=10.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 270 0 1 {name=l18 lab=rb3}
+C {lab_pin.sym} 900 330 0 1 {name=l19 lab=rb4}
+C {lab_pin.sym} 880 300 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1060 300 0 0 {name=RB5
+W=5.73
+L=10.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1060 270 0 1 {name=l21 lab=rb4}
+C {lab_pin.sym} 1060 330 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1040 300 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -430 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l25 lab=core_p}
+C {lab_pin.sym} 20 -370 0 1 {name=l26 lab=core_n}
+C {lab_pin.sym} 20 -400 0 1 {name=l27 lab=vdd}
+T {mirror top, wide at L 0.5 to keep |Vgs| low at ss_cold} 60 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP2
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -430 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 180 -400 0 0 {name=l29 lab=core_p}
+C {lab_pin.sym} 220 -370 0 1 {name=l30 lab=core_p}
+C {lab_pin.sym} 220 -400 0 1 {name=l31 lab=vdd}
+T {diode of the mirror} 260 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP3
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 380 -400 0 0 {name=l33 lab=core_p}
+C {lab_pin.sym} 420 -370 0 1 {name=l34 lab=vbn}
+C {lab_pin.sym} 420 -400 0 1 {name=l35 lab=vdd}
+T {25 uA into the vbn reference} 460 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP4
+W=160
+L=0.5
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -430 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l37 lab=core_p}
+C {lab_pin.sym} 620 -370 0 1 {name=l38 lab=vcm}
+C {lab_pin.sym} 620 -400 0 1 {name=l39 lab=vdd}
+T {100 uA into the Gm replica, sized to charge the gate caps in time} 660 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP5
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -430 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=core_p}
+C {lab_pin.sym} 820 -370 0 1 {name=l42 lab=vbuf}
+C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
+T {12.5 uA into the follower replica} 860 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MREF
+W=5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 1 {name=l44 lab=vbn}
+C {lab_pin.sym} 780 0 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 820 30 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l47 lab=vss}
+T {vbn reference, 5 uA per um at L 0.5} 860 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRC
+W=20
+L=0.25
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 1 {name=l48 lab=vcm}
+C {lab_pin.sym} 1180 0 0 0 {name=l49 lab=vcm}
+C {lab_pin.sym} 1220 30 0 1 {name=l50 lab=replica_source}
+C {lab_pin.sym} 1220 0 0 1 {name=l51 lab=vss}
+T {M1 over 10, same current density and body bias} 1260 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RRE
+W=1
+L=2.55
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1220 270 0 1 {name=l52 lab=replica_source}
+C {lab_pin.sym} 1220 330 0 1 {name=l53 lab=replica_tail}
+C {lab_pin.sym} 1200 300 0 0 {name=l54 lab=vss}
+T {10 x RE, 1 kohm} 1260 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RTL
+W=1
+L=7.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1220 470 0 1 {name=l55 lab=replica_tail}
+C {lab_pin.sym} 1220 530 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1200 500 0 0 {name=l57 lab=vss}
+T {stands for 0.25 V of tail Vds, scales with the tail Vdsat} 1260 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MRB
+W=3.75
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -30 0 1 {name=l58 lab=vbuf}
+C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=vbuf}
+C {lab_pin.sym} 1620 30 0 1 {name=l60 lab=follower_source}
+C {lab_pin.sym} 1620 0 0 1 {name=l61 lab=follower_source}
+T {follower over 80 (eighth of a finger), body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1620 300 0 0 {name=RBUF
+W=1
+L=142
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1620 270 0 1 {name=l62 lab=follower_source}
+C {lab_pin.sym} 1620 330 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1600 300 0 0 {name=l64 lab=vss}
+T {puts the follower source near 0.55 V at tt, scales with the sink Vdsat} 1660 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MSP
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -430 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1980 -400 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 2020 -370 0 1 {name=l67 lab=startup}
+C {lab_pin.sym} 2020 -400 0 1 {name=l68 lab=vdd}
+T {weak pull-up, about 1 uA} 2060 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MSN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l69 lab=startup}
+C {lab_pin.sym} 1980 0 0 0 {name=l70 lab=core_n}
+C {lab_pin.sym} 2020 30 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=l72 lab=vss}
+T {pulls the start-up gate low once the core runs} 2060 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MST
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=l73 lab=core_p}
+C {lab_pin.sym} 2380 0 0 0 {name=l74 lab=startup}
+C {lab_pin.sym} 2420 30 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l76 lab=vss}
+T {start-up, pulls core_p low from the zero state, off when running} 2460 -50 0 0 0.2 0.2 {}
+C {capa.sym} 800 700 0 0 {name=C2
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 670 0 1 {name=l77 lab=vbn}
+C {lab_pin.sym} 800 730 0 1 {name=l78 lab=vss}
+T {wire load estimate, vbn to Gm tail and sinks} 840 650 0 0 0.2 0.2 {}
+C {capa.sym} 1000 700 0 0 {name=C3
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1000 670 0 1 {name=l79 lab=vcm}
+C {lab_pin.sym} 1000 730 0 1 {name=l80 lab=vss}
+T {wire load estimate} 1040 650 0 0 0.2 0.2 {}
+C {capa.sym} 1800 700 0 0 {name=C4
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1800 670 0 1 {name=l81 lab=vbuf}
+C {lab_pin.sym} 1800 730 0 1 {name=l82 lab=vss}
+T {wire load estimate} 1840 650 0 0 0.2 0.2 {}

@@ -1,0 +1,146 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=in_p}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=in_n}
+C {opin.sym} -600 -240 0 0 {name=p5 lab=out_p}
+C {opin.sym} -600 -200 0 0 {name=p6 lab=out_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -100 0 0 {name=CCp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -130 0 0 {name=l1 lab=g1_p}
+C {lab_pin.sym} -400 -70 0 0 {name=l2 lab=in_p}
+T {0.5 pF, 30x the stage 1 gate load} -380 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -250 -350 0 0 {name=RFp W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -250 -380 0 0 {name=l3 lab=o1_p}
+C {lab_pin.sym} -250 -320 0 0 {name=l4 lab=g1_p}
+C {lab_pin.sym} -270 -350 0 0 {name=l5 lab=vss}
+T {50 kohm self-bias, loop pole near 6 MHz} -230 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -50 -180 0 0 {name=MP1P L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -30 -150 0 1 {name=l6 lab=o1_p}
+C {lab_pin.sym} -30 -210 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} -70 -180 0 0 {name=l8 lab=g1_p}
+C {lab_pin.sym} -30 -180 0 1 {name=l9 lab=vdd}
+T {p/n 2.5 puts the trip point at mid-supply} -10 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -50 -20 0 0 {name=MN1P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -30 -50 0 1 {name=l10 lab=o1_p}
+C {lab_pin.sym} -30 10 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -70 -20 0 0 {name=l12 lab=g1_p}
+C {lab_pin.sym} -30 -20 0 1 {name=l13 lab=vss}
+T {self-biased at its trip point near vdd/2} -10 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -180 0 0 {name=MP2P L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -150 0 1 {name=l14 lab=o2_p}
+C {lab_pin.sym} 270 -210 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 230 -180 0 0 {name=l16 lab=o1_p}
+C {lab_pin.sym} 270 -180 0 1 {name=l17 lab=vdd}
+T {equal to stage 1} 290 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -20 0 0 {name=MN2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -50 0 1 {name=l18 lab=o2_p}
+C {lab_pin.sym} 270 10 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 230 -20 0 0 {name=l20 lab=o1_p}
+C {lab_pin.sym} 270 -20 0 1 {name=l21 lab=vss}
+T {same ratio as stage 1, so the same trip point keeps the duty} 290 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -180 0 0 {name=MP3P L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 570 -150 0 1 {name=l22 lab=o3_p}
+C {lab_pin.sym} 570 -210 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 530 -180 0 0 {name=l24 lab=o2_p}
+C {lab_pin.sym} 570 -180 0 1 {name=l25 lab=vdd}
+T {same ratio} 590 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -20 0 0 {name=MN3P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 570 -50 0 1 {name=l26 lab=o3_p}
+C {lab_pin.sym} 570 10 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 530 -20 0 0 {name=l28 lab=o2_p}
+C {lab_pin.sym} 570 -20 0 1 {name=l29 lab=vss}
+T {taper x2.4 toward the driver} 590 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -180 0 0 {name=MP4P L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -150 0 1 {name=l30 lab=out_p}
+C {lab_pin.sym} 870 -210 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 830 -180 0 0 {name=l32 lab=o3_p}
+C {lab_pin.sym} 870 -180 0 1 {name=l33 lab=vdd}
+T {strong pull-up, rises first: quad gates cross near 0.8 vdd} 890 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MN4P L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -50 0 1 {name=l34 lab=out_p}
+C {lab_pin.sym} 870 10 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 830 -20 0 0 {name=l36 lab=o3_p}
+C {lab_pin.sym} 870 -20 0 1 {name=l37 lab=vss}
+T {weak pull-down, so the falling edge lags} 890 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CCn model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 470 0 0 {name=l38 lab=g1_n}
+C {lab_pin.sym} -400 530 0 0 {name=l39 lab=in_n}
+C {sky130_fd_pr/res_high_po.sym} -250 250 0 0 {name=RFn W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -250 220 0 0 {name=l40 lab=o1_n}
+C {lab_pin.sym} -250 280 0 0 {name=l41 lab=g1_n}
+C {lab_pin.sym} -270 250 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -50 420 0 0 {name=MP1N L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -30 450 0 1 {name=l43 lab=o1_n}
+C {lab_pin.sym} -30 390 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} -70 420 0 0 {name=l45 lab=g1_n}
+C {lab_pin.sym} -30 420 0 1 {name=l46 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -50 580 0 0 {name=MN1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -30 550 0 1 {name=l47 lab=o1_n}
+C {lab_pin.sym} -30 610 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} -70 580 0 0 {name=l49 lab=g1_n}
+C {lab_pin.sym} -30 580 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 250 420 0 0 {name=MP2N L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 450 0 1 {name=l51 lab=o2_n}
+C {lab_pin.sym} 270 390 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 230 420 0 0 {name=l53 lab=o1_n}
+C {lab_pin.sym} 270 420 0 1 {name=l54 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 250 580 0 0 {name=MN2N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 550 0 1 {name=l55 lab=o2_n}
+C {lab_pin.sym} 270 610 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 230 580 0 0 {name=l57 lab=o1_n}
+C {lab_pin.sym} 270 580 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 550 420 0 0 {name=MP3N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 570 450 0 1 {name=l59 lab=o3_n}
+C {lab_pin.sym} 570 390 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 530 420 0 0 {name=l61 lab=o2_n}
+C {lab_pin.sym} 570 420 0 1 {name=l62 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 550 580 0 0 {name=MN3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 570 550 0 1 {name=l63 lab=o3_n}
+C {lab_pin.sym} 570 610 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 530 580 0 0 {name=l65 lab=o2_n}
+C {lab_pin.sym} 570 580 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=MP4N L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 450 0 1 {name=l67 lab=out_n}
+C {lab_pin.sym} 870 390 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 830 420 0 0 {name=l69 lab=o3_n}
+C {lab_pin.sym} 870 420 0 1 {name=l70 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 850 580 0 0 {name=MN4N L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 550 0 1 {name=l71 lab=out_n}
+C {lab_pin.sym} 870 610 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 830 580 0 0 {name=l73 lab=o3_n}
+C {lab_pin.sym} 870 580 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -180 0 0 {name=MPXP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -150 0 1 {name=l75 lab=out_p}
+C {lab_pin.sym} 1220 -210 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 1180 -180 0 0 {name=l77 lab=out_n}
+C {lab_pin.sym} 1220 -180 0 1 {name=l78 lab=vdd}
+T {p-heavy, pulls the rising side up early} 1240 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -20 0 0 {name=MNXP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -50 0 1 {name=l79 lab=out_p}
+C {lab_pin.sym} 1220 10 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1180 -20 0 0 {name=l81 lab=out_n}
+C {lab_pin.sym} 1220 -20 0 1 {name=l82 lab=vss}
+T {small, only aligns the edges} 1240 -40 0 0 0.2 0.2 {}
+C {capa.sym} 1500 -100 0 0 {name=CWp value=20f m=1}
+C {lab_pin.sym} 1500 -130 0 0 {name=l83 lab=out_p}
+C {lab_pin.sym} 1500 -70 0 0 {name=l84 lab=vss}
+T {wire load estimate, route to the quad gates} 1520 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MPXN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l85 lab=out_n}
+C {lab_pin.sym} 1220 390 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1180 420 0 0 {name=l87 lab=out_p}
+C {lab_pin.sym} 1220 420 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=MNXN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 550 0 1 {name=l89 lab=out_n}
+C {lab_pin.sym} 1220 610 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1180 580 0 0 {name=l91 lab=out_p}
+C {lab_pin.sym} 1220 580 0 1 {name=l92 lab=vss}
+C {capa.sym} 1500 500 0 0 {name=CWn value=20f m=1}
+C {lab_pin.sym} 1500 470 0 0 {name=l93 lab=out_n}
+C {lab_pin.sym} 1500 530 0 0 {name=l94 lab=vss}
+T {wire load estimate, route to the quad gates} 1520 490 0 0 0.2 0.2 {}

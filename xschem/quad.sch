@@ -1,0 +1,73 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Switching quad with its res_high_po loads} -520 -480 0 0 0.3 0.3 {}
+C {iopin.sym} -500 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -320 0 0 {name=p3 lab=in_p}
+C {ipin.sym} -500 -280 0 0 {name=p4 lab=in_n}
+C {ipin.sym} -500 -240 0 0 {name=p5 lab=lo_p}
+C {ipin.sym} -500 -200 0 0 {name=p6 lab=lo_n}
+C {opin.sym} -500 -160 0 0 {name=p7 lab=out_p}
+C {opin.sym} -500 -120 0 0 {name=p8 lab=out_n}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=out_p}
+C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=lo_p}
+C {lab_pin.sym} 20 30 0 1 {name=l_M1_s lab=in_p}
+C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=vss}
+T {20 um: 0.1 V of drop at 1 mA, gate load the limiter can drive} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M2 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -30 0 1 {name=l_M2_d lab=out_n}
+C {lab_pin.sym} 230 0 0 0 {name=l_M2_g lab=lo_n}
+C {lab_pin.sym} 270 30 0 1 {name=l_M2_s lab=in_p}
+C {lab_pin.sym} 270 0 0 1 {name=l_M2_b lab=vss}
+T {equal to M1, common-centroid 2 x 2} 290 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l_M3_d lab=out_n}
+C {lab_pin.sym} 480 0 0 0 {name=l_M3_g lab=lo_p}
+C {lab_pin.sym} 520 30 0 1 {name=l_M3_s lab=in_n}
+C {lab_pin.sym} 520 0 0 1 {name=l_M3_b lab=vss}
+T {equal to M1} 540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M4 L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 -30 0 1 {name=l_M4_d lab=out_p}
+C {lab_pin.sym} 730 0 0 0 {name=l_M4_g lab=lo_n}
+C {lab_pin.sym} 770 30 0 1 {name=l_M4_s lab=in_n}
+C {lab_pin.sym} 770 0 0 1 {name=l_M4_b lab=vss}
+T {equal to M1} 790 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=5.73 L=10.18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l_R1_p lab=vdd}
+C {lab_pin.sym} 0 -270 0 0 {name=l_R1_m lab=out_p}
+C {lab_pin.sym} -20 -300 0 0 {name=l_R1_b lab=vss}
+T {RL = 650 ohm with heads, Geff RL = 3.9; 5.73 um for 2.5 mV offset} 20 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 -300 0 0 {name=R2 W=5.73 L=10.18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 250 -330 0 0 {name=l_R2_p lab=vdd}
+C {lab_pin.sym} 250 -270 0 0 {name=l_R2_m lab=out_n}
+C {lab_pin.sym} 230 -300 0 0 {name=l_R2_b lab=vss}
+T {RL of out_n, equal to R1} 270 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1000 -300 0 0 {name=C1 value=30f m=1}
+C {lab_pin.sym} 1000 -330 0 0 {name=l_C1_p lab=out_p}
+C {lab_pin.sym} 1000 -270 0 0 {name=l_C1_m lab=vss}
+T {wire load estimate, load node} 1020 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1150 -300 0 0 {name=C2 value=30f m=1}
+C {lab_pin.sym} 1150 -330 0 0 {name=l_C2_p lab=out_n}
+C {lab_pin.sym} 1150 -270 0 0 {name=l_C2_m lab=vss}
+T {wire load estimate, load node} 1170 -310 0 0 0.2 0.2 {}
+C {capa.sym} 1000 0 0 0 {name=C3 value=20f m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l_C3_p lab=in_p}
+C {lab_pin.sym} 1000 30 0 0 {name=l_C3_m lab=vss}
+T {wire load estimate, quad source} 1020 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1150 0 0 0 {name=C4 value=20f m=1}
+C {lab_pin.sym} 1150 -30 0 0 {name=l_C4_p lab=in_n}
+C {lab_pin.sym} 1150 30 0 0 {name=l_C4_m lab=vss}
+T {wire load estimate, quad source} 1170 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1000 250 0 0 {name=C5 value=20f m=1}
+C {lab_pin.sym} 1000 220 0 0 {name=l_C5_p lab=lo_p}
+C {lab_pin.sym} 1000 280 0 0 {name=l_C5_m lab=vss}
+T {wire load estimate, LO gate route} 1020 240 0 0 0.2 0.2 {}
+C {capa.sym} 1150 250 0 0 {name=C6 value=20f m=1}
+C {lab_pin.sym} 1150 220 0 0 {name=l_C6_p lab=lo_n}
+C {lab_pin.sym} 1150 280 0 0 {name=l_C6_m lab=vss}
+T {wire load estimate, LO gate route} 1170 240 0 0 0.2 0.2 {}
