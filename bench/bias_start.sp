@@ -28,10 +28,6 @@ cif if_p if_n 2p
 
 .csparam supply_final={vdd}
 
-* The ramp starts unpowered (uic, every node at 0 V) and is integrated with
-* second-order gear. Started from ngspice's own time-zero operating point, or with
-* trapezoidal steps, the run stalls on the follower p-well junctions near 0 V.
-.option method=gear maxord=2
 
 .control
 let iref_op = 0
@@ -63,7 +59,7 @@ let iref_sweep = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let iref_dc = iref_sweep[length(iref_sweep) - 1]
 
 * (a) supply ramp
-tran 2n 4u 0 5n uic
+tran 2n 4u 0 5n
 let iref_wave = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let last = length(time) - 1
 let iref_tran = iref_wave[last]

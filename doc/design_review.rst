@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone. A second set of cases came from a later reading of the plan and the specification. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The ramp's displacement current starts a beta multiplier without its start-up, so both bias rows could pass with the start-up removed.
      - serious
      - bias_start takes iref_ua as the least of the ramp run, an operating point from a zero-current nodeset and a DC sweep of vdd from 0. It prints the start-up device current.
-     - bias_start at every corner. The planted fault that removes the start-up is pending as ``fault_no_startup`` until it is entered.
+     - bias_start at every corner, and the planted fault ``no_startup`` (start-up gate tied to vss), which must fail bias_no_zero_state at every corner.
    * - R6
      - With the quad body effect and a 0.6 vdd LO crossing, the quad source falls below the Gm source while the LO crosses.
      - serious

@@ -27,7 +27,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R1 W=5.73 L=2.24 model=res_high
 C {lab_pin.sym} 0 170 0 0 {name=l_R1_p lab=src_p}
 C {lab_pin.sym} 0 230 0 0 {name=l_R1_m lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l_R1_b lab=vss}
-T {two 200 ohm units per leg give RE = 100 ohm, gm RE = 1.5} 20 190 0 0 0.2 0.2 {}
+T {two 200 ohm units per leg give RE = 100 ohm, (gm + gmb) RE near 1.8} 20 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 200 0 0 {name=R2 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 170 0 0 {name=l_R2_p lab=src_p}
 C {lab_pin.sym} 150 230 0 0 {name=l_R2_m lab=tail}

@@ -16,7 +16,7 @@ C {opin.sym} -500 -120 0 0 {name=p8 lab=out_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l_C1_p lab=in_p}
 C {lab_pin.sym} 0 -270 0 0 {name=l_C1_m lab=gate_p}
-T {5 pF: 0.3 dB of coupling loss at 10.7 MHz, Rb Cc = 0.5 us} 20 -310 0 0 0.2 0.2 {}
+T {5 pF: 0.5 dB against the follower gate load at 10.7 MHz, Rb Cc = 0.5 us} 20 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l_C2_p lab=in_n}
 C {lab_pin.sym} 400 -270 0 0 {name=l_C2_m lab=gate_n}
@@ -25,7 +25,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R1 W=0.5 L=154 model=res_high_
 C {lab_pin.sym} 0 -630 0 0 {name=l_R1_p lab=vbuf}
 C {lab_pin.sym} 0 -570 0 0 {name=l_R1_m lab=gate_p}
 C {lab_pin.sym} -20 -600 0 0 {name=l_R1_b lab=vss}
-T {100 kohm: its noise at the gate stays under 0.15 of RL} 20 -610 0 0 0.2 0.2 {}
+T {100 kohm: its noise at the gate is near 90 ohm against 650 ohm of RL} 20 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -600 0 0 {name=R2 W=0.5 L=154 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -630 0 0 {name=l_R2_p lab=vbuf}
 C {lab_pin.sym} 400 -570 0 0 {name=l_R2_m lab=gate_n}
@@ -36,13 +36,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=gate_p}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_s lab=out_p}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=out_p}
-T {gm near 15 mS at 1 mA, gain 0.88 into 500 ohm a side; L 0.5 for low flicker} 40 -60 0 0 0.2 0.2 {}
+T {gm near 15 mS at 1 mA, gain 0.88 into 500 ohm a side. L 0.5 for low flicker} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.5 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l_M2_d lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l_M2_g lab=gate_n}
 C {lab_pin.sym} 420 30 0 1 {name=l_M2_s lab=out_n}
 C {lab_pin.sym} 420 0 0 1 {name=l_M2_b lab=out_n}
-T {equal to M1, body tied to source in its own p-well} 440 -60 0 0 0.2 0.2 {}
+T {equal to M1, body tied to source in its own p-well}
+T {The p-well to deep n-well junctions are left out because ngspice stalls on the kit's junction model during a supply ramp from 0 V.} -520 -440 0 0 0.2 0.2 {} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l_M3_d lab=out_p}
 C {lab_pin.sym} -20 300 0 0 {name=l_M3_g lab=vbn}
@@ -55,14 +56,6 @@ C {lab_pin.sym} 380 300 0 0 {name=l_M4_g lab=vbn}
 C {lab_pin.sym} 420 330 0 1 {name=l_M4_s lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l_M4_b lab=vss}
 T {equal to M3} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} -200 0 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=600 perim=110 spiceprefix=X}
-C {lab_pin.sym} -200 30 0 0 {name=l_D1_a lab=out_p}
-C {lab_pin.sym} -200 -30 0 0 {name=l_D1_c lab=vdd}
-T {p-well of M1 to the deep n-well at vdd} -180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D2 model=model__parasitic__diode_pw2dn area=600 perim=110 spiceprefix=X}
-C {lab_pin.sym} 200 30 0 0 {name=l_D2_a lab=out_n}
-C {lab_pin.sym} 200 -30 0 0 {name=l_D2_c lab=vdd}
-T {p-well of M2 to the deep n-well at vdd} 220 -10 0 0 0.2 0.2 {}
 C {capa.sym} 700 -300 0 0 {name=C3 value=15f m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l_C3_p lab=gate_p}
 C {lab_pin.sym} 700 -270 0 0 {name=l_C3_m lab=vss}

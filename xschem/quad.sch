@@ -41,7 +41,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1 W=5.73 L=10.18 model=res_hi
 C {lab_pin.sym} 0 -330 0 0 {name=l_R1_p lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l_R1_m lab=out_p}
 C {lab_pin.sym} -20 -300 0 0 {name=l_R1_b lab=vss}
-T {RL = 650 ohm with heads, Geff RL = 3.9; 5.73 um for 2.5 mV offset} 20 -310 0 0 0.2 0.2 {}
+T {RL = 650 ohm with heads, 5.73 um wide for 2.5 mV of offset sigma} 20 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 250 -300 0 0 {name=R2 W=5.73 L=10.18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -330 0 0 {name=l_R2_p lab=vdd}
 C {lab_pin.sym} 250 -270 0 0 {name=l_R2_m lab=out_n}

@@ -14,7 +14,7 @@ C {iopin.sym} -250 -220 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p}
-T {10 pF: 0.3 dB against 0.32 pF of gate load} 20 -10 0 0 0.2 0.2 {}
+T {10 pF: 0.4 dB against 0.5 pF of Gm gate load} 20 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2 model=cap_mim_m3_1 W=70.7 L=70.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=rf_n}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=gate_n}
