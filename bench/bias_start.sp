@@ -8,6 +8,7 @@ rsup supply vdd 1
 xbias vdd 0 vbn vcm vbuf bias
 xin rf_p rf_n vcm gate_p gate_n 0 rf_input
 xgm 0 gate_p gate_n vbn gm_p gm_n gm_pair
+* quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
 xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
 
@@ -15,19 +16,15 @@ xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
 rrfp rf_p 0 100
 rrfn rf_n 0 100
 
-* quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
-
 * IF load, 1 kohm || 2 pF differential
 rif if_p if_n 1k
 cif if_p if_n 2p
-
 
 * zero-current state of the bias core for the operating point
 .nodeset v(xbias.core_p)={vdd} v(xbias.startup)={vdd} v(xbias.core_n)=0 v(xbias.core_rb)=0
 .nodeset v(vbn)=0 v(vcm)=0 v(vbuf)=0
 
 .csparam supply_final={vdd}
-
 
 .control
 let iref_op = 0

@@ -66,4 +66,4 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - At ss_hot the Gm drain has 0.15 V of margin while a -20 dBm tone moves each load node by about 0.25 V, so the pair compresses near -20 dBm. A sweep with fixed drains and a linear load cannot show it.
      - serious
      - The Gm sweep for the model runs with the quad and RL connected and the LO gates held in one switched state, at each corner, and the model fits the differential load current of that sweep.
-     - Pending as ``model`` with this rule. A conv run with the tone raised to -20 dBm (a scratch copy of the deck) read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB. At ss_hot the Gm devices are already 76 mV under Vdsat at -40 dBm, so the gain row there is pending as well.
+     - Pending as ``model`` with this rule. A conv run on the schematic netlists with the tone raised to -20 dBm (a scratch copy of the deck) read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB. At ss_hot the Gm devices are already 76 mV under Vdsat at -40 dBm, so the gain row there is pending as well.

@@ -42,8 +42,8 @@ C {lab_pin.sym} 420 -30 0 1 {name=l_M2_d lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l_M2_g lab=gate_n}
 C {lab_pin.sym} 420 30 0 1 {name=l_M2_s lab=out_n}
 C {lab_pin.sym} 420 0 0 1 {name=l_M2_b lab=out_n}
-T {equal to M1, body tied to source in its own p-well}
-T {The p-well to deep n-well junctions are left out because ngspice stalls on the kit's junction model during a supply ramp from 0 V.} -520 -440 0 0 0.2 0.2 {} 440 -60 0 0 0.2 0.2 {}
+T {equal to M1, body tied to source in its own p-well} 440 -60 0 0 0.2 0.2 {}
+T {The p-well to deep n-well junctions are left out because ngspice stalls on the kit's junction model during a supply ramp from 0 V.} -520 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l_M3_d lab=out_p}
 C {lab_pin.sym} -20 300 0 0 {name=l_M3_g lab=vbn}

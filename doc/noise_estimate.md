@@ -12,7 +12,7 @@ Three ngspice runs are made, each with the corner's header and the leaf netlists
 2. A noise run of `bias`, `rf_input` and `gm_pair` alone, with the Gm drains held at that mean voltage by 0 V sources. It gives the density of every generator in the differential Gm drain current at 10.7 MHz and at 433.92 MHz.
 3. One ngspice session for all 64 phases. The top level is copied without the limiter, and two DC sources drive the quad gates. A `.control` loop alters the two sources and runs `op`, an ac analysis from the RF EMF to `if_p - if_n` and a noise analysis at 10.7 MHz with one point per summary, which keeps the contribution of each generator.
 
-The models are loaded once per run, so the 64 phases take about 4 s. The transient takes most of the 70 s that a corner needs.
+The models are loaded once per run, so the 64 phases took about 4 s in the bench's first run at tt on the schematic netlists. The transient took most of the 70 s that the corner needed.
 
 ## Gain and noise factor
 
@@ -35,7 +35,7 @@ A frozen phase evaluates every generator at 10.7 MHz. In the real mixer the gene
 
 Every generator in `rf_input`, `gm_pair` and `bias` is therefore scaled by r_g, the ratio of its density at the Gm output at 433.92 MHz to that at 10.7 MHz, both from run 2. Generators in the quad and after it keep r_g = 1. A generator that reaches the Gm output at neither frequency (below 1e-9 of the total, as for the tail and bias devices, whose noise is common mode) also keeps r_g = 1. The bench prints both the corrected and the uncorrected estimate.
 
-The source is not scaled, because the signal takes exactly its path, so a change of the input network between 10.7 MHz and 433.92 MHz moves signal and source noise alike. The bench log shows the source's own ratio as a check. At tt it is 1.003.
+The source is not scaled, because the signal takes exactly its path, so a change of the input network between 10.7 MHz and 433.92 MHz moves signal and source noise alike. The bench log shows the source's own ratio as a check. It was 1.003 in that first run at tt on the schematic netlists.
 
 ## Figures
 

@@ -1,6 +1,6 @@
 # Body effect lowers Geff below the first-cut budget
 
-**Seen.** At tt the Gm device at 0.9 mA had gm = 13.4 mS and gmb = 1.9 mS (first stand-in operating point, L = 0.15 um).
+**Seen.** At tt the Gm device at 0.9 mA had gm = 13.4 mS and gmb = 1.9 mS (operating point of the scratch deck of the schematic netlists with an ideal LO and bias, L = 0.15 um).
 
 **Cause.** The Gm sources sit about 0.26 V above the substrate. With RE in the source, the degenerated transconductance is gm / (1 + (gm + gmb) RE), not gm / (1 + gm RE). At RE = 100 ohm this gives 5.3 mS where the first-cut budget took 6.0 mS, about 1 dB less gain.
 

@@ -1,6 +1,6 @@
 # Supply ramp stalls on the follower p-well junctions
 
-**Seen.** With the p-well to deep n-well junction of each IF follower in the if_buffer schematic (the kit's pw2dn parasitic diode, 600 um^2 and 110 um, from the follower source to vdd), the bias_start ramp stopped with "timestep too small" at 50 to 100 ns, where vdd is near 0.1 V. The if_buffer alone on the same ramp with stand-in bias took over 100 s without finishing, and 4 s with the two diodes removed. Second-order gear with the ramp started unpowered (uic) passed at tt, but stalled again at ss_hot and ff_hot and with the start-up removed.
+**Seen.** In bias_start runs of the schematic netlists, with the p-well to deep n-well junction of each IF follower in the if_buffer schematic (the kit's pw2dn parasitic diode, 600 um^2 and 110 um, from the follower source to vdd), the bias_start ramp stopped with "timestep too small" at 50 to 100 ns, where vdd is near 0.1 V. The if_buffer alone on the same ramp with stand-in bias took over 100 s without finishing, and 4 s with the two diodes removed. Second-order gear with the ramp started unpowered (uic) passed at tt, but stalled again at ss_hot and ff_hot and with the start-up removed.
 
 **Cause.** Not found. The junction model itself converges on a ramp when it stands alone, and at normal bias (the conv bench at tt) it gave no trouble. The stall needs the diode and the nearly unbiased follower outputs together.
 
