@@ -4,13 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {Degenerated Gm pair with its mirrored tail} -520 -480 0 0 0.3 0.3 {}
+T {Degenerated Gm pair with its mirrored tail and PMOS bleeders} -520 -480 0 0 0.3 0.3 {}
+C {iopin.sym} -500 -440 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=vss}
 C {ipin.sym} -500 -360 0 0 {name=p2 lab=gate_p}
 C {ipin.sym} -500 -320 0 0 {name=p3 lab=gate_n}
 C {ipin.sym} -500 -280 0 0 {name=p4 lab=vbn}
-C {opin.sym} -500 -240 0 0 {name=p5 lab=out_p}
-C {opin.sym} -500 -200 0 0 {name=p6 lab=out_n}
+C {ipin.sym} -500 -240 0 0 {name=p7 lab=vbp}
+C {opin.sym} -500 -200 0 0 {name=p5 lab=out_p}
+C {opin.sym} -500 -160 0 0 {name=p6 lab=out_n}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MB1 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l_MB1_s lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l_MB1_g lab=vbp}
+C {lab_pin.sym} 20 -270 0 1 {name=l_MB1_d lab=out_p}
+C {lab_pin.sym} 20 -300 0 1 {name=l_MB1_b lab=vdd}
+T {16 x the vbp diode, 0.4 mA at tt with about 0.3 V of overdrive so its noise stays near a third of the pair's} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MB2 L=0.5 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l_MB2_s lab=vdd}
+C {lab_pin.sym} 380 -300 0 0 {name=l_MB2_g lab=vbp}
+C {lab_pin.sym} 420 -270 0 1 {name=l_MB2_d lab=out_n}
+C {lab_pin.sym} 420 -300 0 1 {name=l_MB2_b lab=vdd}
+T {equal to MB1, interdigitated with it in its own n-well} 440 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=out_p}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=gate_p}
