@@ -5,9 +5,9 @@ vsup supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup supply vdd 1
 
 * device under test and its loads
-xbias vdd 0 vbn vcm vbuf bias
+xbias vdd 0 vbn vbp vcm vbuf bias
 xin rf_p rf_n vcm gate_p gate_n 0 rf_input
-xgm 0 gate_p gate_n vbn gm_p gm_n gm_pair
+xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 * quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
 xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer

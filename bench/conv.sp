@@ -32,6 +32,8 @@ set num_threads=1
 save vdd if_p if_n i(vsupply) xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n xdut.xgm.src_p xdut.xgm.src_n
 save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
 
 * the follower coupling (Rb Cc = 0.5 us) settles from the operating point first
 tran 10p 1.5738u 1.2u
@@ -59,6 +61,15 @@ if margin_n < gm_drain_margin_v
   let gm_drain_margin_v = margin_n
 end
 echo "gm_drain_margin_v = $&gm_drain_margin_v"
+
+* least current that either side of the quad carries
+let quad_p = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
+let quad_n = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+let quad_least_ma = 1000*vecmin(quad_p)
+if vecmin(quad_n) < vecmin(quad_p)
+  let quad_least_ma = 1000*vecmin(quad_n)
+end
+echo "quad_least_ma = $&quad_least_ma"
 meas tran t_cross_a when v(xdut.lo_gate_p)=v(xdut.lo_gate_n) cross=1
 meas tran t_cross_b when v(xdut.lo_gate_p)=v(xdut.lo_gate_n) cross=2
 meas tran v_cross_a find v(xdut.lo_gate_p) at=t_cross_a

@@ -1,9 +1,9 @@
 * Doubal top level: double-balanced Gilbert-cell downconversion mixer
 
 .subckt doubal vdd vss rf_p rf_n lo_p lo_n if_p if_n
-xbias vdd vss vbn vcm vbuf bias
+xbias vdd vss vbn vbp vcm vbuf bias
 xrf rf_p rf_n vcm gate_p gate_n vss rf_input
-xgm vss gate_p gate_n vbn gm_p gm_n gm_pair
+xgm vdd vss gate_p gate_n vbn vbp gm_p gm_n gm_pair
 xquad vdd vss gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
 xlo vdd vss lo_p lo_n lo_gate_p lo_gate_n lo_limiter
 xbuf vdd vss vbn vbuf mix_p mix_n if_p if_n if_buffer

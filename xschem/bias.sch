@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -340 0 0 {name=p2 lab=vss}
 C {opin.sym} -600 -280 0 0 {name=p3 lab=vbn}
+C {opin.sym} -600 -250 0 0 {name=p6 lab=vbp}
 C {opin.sym} -600 -220 0 0 {name=p4 lab=vcm}
 C {opin.sym} -600 -160 0 0 {name=p5 lab=vbuf}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
@@ -356,3 +357,24 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1800 670 0 1 {name=l81 lab=vbuf}
 C {lab_pin.sym} 1800 730 0 1 {name=l82 lab=vss}
 T {wire load estimate} 1840 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNB L=0.5 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l_MNB_d lab=vbp}
+C {lab_pin.sym} 2780 0 0 0 {name=l_MNB_g lab=vbn}
+C {lab_pin.sym} 2820 30 0 1 {name=l_MNB_s lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l_MNB_b lab=vss}
+T {Gm side current over 16, 62.5 uA at tt, so the bleed tracks the tail} 2860 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPD L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -430 0 1 {name=l_MPD_d lab=vdd}
+C {lab_pin.sym} 2780 -400 0 0 {name=l_MPD_g lab=vbp}
+C {lab_pin.sym} 2820 -370 0 1 {name=l_MPD_s lab=vbp}
+C {lab_pin.sym} 2820 -400 0 1 {name=l_MPD_b lab=vdd}
+T {one bleeder finger, diode of the 16 x bleeder mirror} 2860 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3100 -400 0 0 {name=RREP W=1 L=107 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 -430 0 0 {name=l_RREP_p lab=vdd}
+C {lab_pin.sym} 3100 -370 0 0 {name=l_RREP_m lab=vbp}
+C {lab_pin.sym} 3080 -400 0 0 {name=l_RREP_b lab=vss}
+T {takes the diode Vsg over 36 kohm, so the quad keeps 16 Vsg/RREP, near 0.6 mA, and RL drops near 0.55 V} 3140 -450 0 0 0.2 0.2 {}
+C {capa.sym} 2000 700 0 0 {name=C5 value=50f m=1}
+C {lab_pin.sym} 2000 670 0 1 {name=l_C5_p lab=vbp}
+C {lab_pin.sym} 2000 730 0 1 {name=l_C5_m lab=vss}
+T {wire load estimate, vbp to the bleeders} 2040 650 0 0 0.2 0.2 {}
