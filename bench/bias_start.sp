@@ -1,4 +1,4 @@
-* bias start-up: bias with the Gm tail, the follower sinks and rf_input on a 1 us supply ramp
+* bias start-up: bias with the Gm tail and bleeders, the follower sinks and rf_input on a 1 us supply ramp
 
 * supply, 0 to vdd in 1 us through 1 ohm
 vsup supply 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -39,6 +39,7 @@ let ibias_op = 0
 save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
 save i(vsup) v(supply) v(vbn) v(vcm) v(vbuf)
 save @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xgm.xmb1.msky130_fd_pr__pfet_01v8[id]
 
 * (b) operating point from the zero state
 op
@@ -68,6 +69,7 @@ let reference_wave = iref_wave
 let tail_wave = @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id]
 let sink_wave = @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
 let sink_n_wave = @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+let bleed_wave = @m.xgm.xmb1.msky130_fd_pr__pfet_01v8[id]
 
 let final = reference_wave[last]
 let latest = vecmax(time * (abs(reference_wave - final) gt 0.05 * abs(final)))
@@ -88,12 +90,19 @@ if sink_n_settled gt sink_settled
   let sink_settled = sink_n_settled
 end
 
+let final = bleed_wave[last]
+let latest = vecmax(time * (abs(bleed_wave - final) gt 0.05 * abs(final)))
+let bleed_settled = vecmin(time + 1 * (time le latest))
+
 let settled = reference_settled
 if tail_settled gt settled
   let settled = tail_settled
 end
 if sink_settled gt settled
   let settled = sink_settled
+end
+if bleed_settled gt settled
+  let settled = bleed_settled
 end
 
 let iref_least = iref_op
@@ -112,6 +121,7 @@ let iref_dc_ua = iref_dc * 1e6
 let startup_ua = startup_end * 1e6
 let tail_ma = tail_wave[last] * 1e3
 let sink_ma = sink_wave[last] * 1e3
+let bleed_ma = abs(bleed_wave[last]) * 1e3
 let ibias_ua = ibias_op * 1e6
 echo "settle_us = $&settle_us"
 let reference_settle_us = reference_settled * 1e6
@@ -120,6 +130,8 @@ let sink_settle_us = sink_settled * 1e6
 echo "reference_settle_us = $&reference_settle_us"
 echo "tail_settle_us = $&tail_settle_us"
 echo "sink_settle_us = $&sink_settle_us"
+let bleed_settle_us = bleed_settled * 1e6
+echo "bleed_settle_us = $&bleed_settle_us"
 echo "iref_ua = $&iref_ua"
 echo "iref_tran_ua = $&iref_tran_ua"
 echo "iref_op_ua = $&iref_op_ua"
@@ -127,6 +139,7 @@ echo "iref_dc_ua = $&iref_dc_ua"
 echo "startup_ua = $&startup_ua"
 echo "tail_ma = $&tail_ma"
 echo "sink_ma = $&sink_ma"
+echo "bleed_ma = $&bleed_ma"
 echo "bias_ua = $&ibias_ua"
 echo "vbn_v = $&vbn_op"
 echo "vcm_v = $&vcm_op"

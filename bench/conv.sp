@@ -62,9 +62,10 @@ if margin_n < gm_drain_margin_v
 end
 echo "gm_drain_margin_v = $&gm_drain_margin_v"
 
-* least current that either side of the quad carries
-let quad_p = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-let quad_n = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+* least quad current with the gates more than 0.9 vdd apart, since node charge moves at the crossings
+let switched = abs(v(xdut.lo_gate_p) - v(xdut.lo_gate_n)) gt 0.9*mean(v(vdd))
+let quad_p = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
+let quad_n = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
 let quad_least_ma = 1000*vecmin(quad_p)
 if vecmin(quad_n) < vecmin(quad_p)
   let quad_least_ma = 1000*vecmin(quad_n)

@@ -218,10 +218,27 @@ def largest(values, count=10):
     return sorted(values.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
+def factor_at_gain(result, gain_db):
+    """Noise factor with the output noise referred to a conversion gain given in dB."""
+    if not math.isfinite(gain_db):
+        raise EstimateError(f"the reference gain is {gain_db} dB")
+    gain = 10 ** (gain_db / 20)
+    return result.noise / (2 * gain ** 2 * source_density())
+
+
 def figures(result, transient_gain_db):
-    """The bench's figures, in print order."""
+    """The bench's figures, in print order.
+
+    The frozen phases can show a larger gain than the circuit has, since a static operating point
+    holds the Gm drain where node charge would not, so the figure taken is the larger of F referred
+    to Gc and F referred to the transient gain.
+    """
+    nf_gc_db = result.nf_db
+    nf_tran_db = 10 * math.log10(factor_at_gain(result, transient_gain_db))
     lines = [
-        ("nf_dsb_db", result.nf_db),
+        ("nf_dsb_db", max(nf_gc_db, nf_tran_db)),
+        ("nf_gc_db", nf_gc_db),
+        ("nf_tran_db", nf_tran_db),
         ("nf_dsb_uncorrected_db", result.nf_uncorrected_db),
         ("gc_db", result.gain_db),
         ("gain_tran_db", transient_gain_db),

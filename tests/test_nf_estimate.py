@@ -201,8 +201,45 @@ def test_figures_names_and_order():
     contributions, groups = source_only(transfer)
     result = est.estimate(PHASES, transfer, contributions, groups, {})
     names = [name for name, _ in est.figures(result, 5.5)]
-    assert names == ["nf_dsb_db", "nf_dsb_uncorrected_db", "gc_db", "gain_tran_db", "share_source_pct"]
+    assert names == ["nf_dsb_db", "nf_gc_db", "nf_tran_db", "nf_dsb_uncorrected_db", "gc_db", "gain_tran_db",
+                     "share_source_pct"]
     assert dict(est.figures(result, 5.5))["gc_db"] == pytest.approx(20 * math.log10(2 / math.pi), abs=1e-3)
+
+
+def test_noise_figure_takes_the_smaller_gain_in_both_orders():
+    transfer = square()
+    contributions, groups = source_only(transfer)
+    result = est.estimate(PHASES, transfer, contributions, groups, {})
+    gc_db = result.gain_db
+
+    # transient gain 2 dB under Gc: the noise is referred to the transient gain
+    lower = dict(est.figures(result, gc_db - 2))
+    assert lower["nf_gc_db"] == pytest.approx(result.nf_db)
+    assert lower["nf_tran_db"] == pytest.approx(result.nf_db + 2, abs=1e-9)
+    assert lower["nf_dsb_db"] == pytest.approx(lower["nf_tran_db"])
+
+    # transient gain 2 dB over Gc: Gc stands
+    higher = dict(est.figures(result, gc_db + 2))
+    assert higher["nf_tran_db"] == pytest.approx(result.nf_db - 2, abs=1e-9)
+    assert higher["nf_dsb_db"] == pytest.approx(result.nf_db)
+
+
+def test_noise_figure_at_the_frozen_gain_is_unchanged():
+    transfer = 3 * square()
+    contributions, groups = source_only(transfer)
+    result = est.estimate(PHASES, transfer, contributions, groups, {})
+    assert est.factor_at_gain(result, result.gain_db) == pytest.approx(result.factor, rel=1e-12)
+    # half the gain is four times the factor, not twice
+    assert est.factor_at_gain(result, result.gain_db - 20 * math.log10(2)) == pytest.approx(4 * result.factor)
+
+
+@pytest.mark.parametrize("gain_db", [math.nan, math.inf, -math.inf])
+def test_garbled_transient_gain_fails(gain_db):
+    transfer = square()
+    contributions, groups = source_only(transfer)
+    result = est.estimate(PHASES, transfer, contributions, groups, {})
+    with pytest.raises(est.EstimateError, match="reference gain"):
+        est.figures(result, gain_db)
 
 
 # Bad input

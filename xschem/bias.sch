@@ -239,7 +239,7 @@ C {lab_pin.sym} 1200 300 0 0 {name=l54 lab=vss}
 T {10 x RE, 1 kohm} 1260 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RTL
 W=1
-L=7.0
+L=6.0
 model=res_high_po
 spiceprefix=X
 mult=1}
