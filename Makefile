@@ -9,7 +9,7 @@ BENCH ?= conv
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist test bench signoff pending check clean
+.PHONY: all netlist test bench signoff pending check crossings clean
 
 all: netlist
 
@@ -37,6 +37,18 @@ signoff: netlist
 pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
+
+# Shortest bench of each block at the crossings that the locked corners leave out, outside CI
+CROSSING_CORNERS := ff_low_hot ss_hot_high ss_cold_low
+CROSSING_BENCHES := bias_start lo_start lo_loop conv
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    >build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 # CI and the README's test command
 check: netlist test signoff pending

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - The Gm sweep for the model runs with the quad and RL connected and the LO gates held in one switched state, at each corner, and the model fits the differential load current of that sweep.
      - Pending as ``model`` with this rule. A conv run on the schematic netlists with the tone raised to -20 dBm (a scratch copy of the deck) read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB. At ss_hot the Gm devices are already 76 mV under Vdsat at -40 dBm, so the gain row there is pending as well.
+   * - B1
+     - At ss_hot the Gm drain sits one quad Vgs, with body effect, under the LO high level. A W 20 um quad at the planned 0.66 mA leaves the Gm device only 0.03 to 0.09 V above Vdsat before the tone and the crossings.
+     - serious
+     - The quad is W 40 um and the stack is worked from its measured Vgs. The vcm replica holds less tail voltage at the hot corners.
+     - The row of our own ``gm_drain_margin`` (conv, at least 0.1 V at every corner, crossings included).
+   * - B2
+     - A fixed bleed fraction leaves 0.33 to 0.48 mA in the quad at ss_cold, where a -18 dBm tone swings each side by about 0.44 mA, so the low side's quad device turns off near -20.5 dBm.
+     - serious
+     - The quad current is designed as a voltage over a res_high_po (16 Vsg/RREP from a diode of one bleeder finger), and the bleed is the rest of the Gm current, smallest at ss_cold.
+     - The compression bench with the row of our own ``compression`` (at most 1 dB at every corner) and the least quad current at -18 dBm. conv prints the least quad current at -40 dBm.
+   * - B3
+     - At ss_hot and -18 dBm the IF swing at the load nodes puts the Gm device back in triode on every RF peak.
+     - serious
+     - B1 and B2 together, with RL at 900 ohm and a load drop near 0.5 V at every corner.
+     - The compression bench prints the least Gm drain margin at -18 dBm at every corner.
+   * - C1
+     - A deck rerun with plain ngspice outside signoff's run folder reads 6 dB off, because the kit's models need the ``set ngbehavior=hsa`` that signoff writes into ``.spiceinit``.
+     - serious
+     - Every bench runs through ``signoff sim`` or ``signoff run``. Scratch decks copy signoff's ``.spiceinit``.
+     - The Makefile's bench and crossings targets call signoff.
+   * - C2
+     - The noise after the quad was referred to the frozen-phase gain Gc, which at ss_hot stood 1.7 dB above the transient gain of the first cut.
+     - minor
+     - The nf bench prints F referred to Gc and F referred to the transient gain, and nf_dsb_db is the larger.
+     - Estimator unit tests (a lower and a higher transient gain, the factor at half the gain, garbled gains that must fail). nf prints nf_gc_db and nf_tran_db at every corner.

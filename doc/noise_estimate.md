@@ -41,7 +41,9 @@ The source is not scaled, because the signal takes exactly its path, so a change
 
 | Figure | Meaning |
 |---|---|
-| nf_dsb_db | DSB noise figure, front end corrected (the locked row) |
+| nf_dsb_db | DSB noise figure, front end corrected, the larger of nf_gc_db and nf_tran_db (the locked row) |
+| nf_gc_db | the same with the output noise referred to the frozen-phase gain Gc |
+| nf_tran_db | the same with the output noise referred to the transient gain |
 | nf_dsb_uncorrected_db | the same with every generator at 10.7 MHz |
 | gc_db | frozen-phase conversion gain Gc, source EMF to IF |
 | gain_tran_db | conversion gain from the transient, for comparison with gc_db |
@@ -53,7 +55,7 @@ The bench log `nf.log` in the run folder lists the front-end ratios, the least G
 
 - The limiter is left out, because a balanced cell rejects its noise to first order.
 - Quad flicker keeps its 10.7 MHz value at every phase, so it is overstated. A frozen phase weights it with the mean square of the switching pair's gain, where only the square of its mean belongs at the IF.
-- At the few crossing phases a static operating point can collapse the Gm drain, which the node capacitance prevents in the real circuit. A gc_db well above gain_tran_db points to that.
+- At the few crossing phases a static operating point can collapse the Gm drain, which the node capacitance prevents in the real circuit. A gc_db well above gain_tran_db points to that. Where Gc exceeds the transient gain, the noise after the quad would be referred to a gain that the circuit does not have, so the row takes the larger of F referred to Gc and F referred to the transient gain, N / (2 G^2 4kT0 Rs) with G from the transient.
 - The fixture's load and supply resistors are noiseless, so the IF load adds nothing.
 
 ## When the bench fails
