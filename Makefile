@@ -8,10 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conv
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
 
-.PHONY: all netlist test bench signoff pending check clean
+.PHONY: all netlist layout picture test bench signoff pending check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -25,13 +29,26 @@ build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@grep -q "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@grep -q "^\.ends" $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a Tcl error in its script, so the log and the files are checked
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || true
+	@! grep -n "^Error" build/layout/magic.log || { echo "layout/core.tcl stopped on an error"; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/gm_pair.gds doc/core_layout.png
+
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
 bench: netlist
 	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:

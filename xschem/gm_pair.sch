@@ -63,15 +63,3 @@ C {lab_pin.sym} 180 450 0 0 {name=l_M3_g lab=vbn}
 C {lab_pin.sym} 220 480 0 1 {name=l_M3_s lab=vss}
 C {lab_pin.sym} 220 450 0 1 {name=l_M3_b lab=vss}
 T {80 x the 25 uA reference unit, 2.0 mA, Vdsat near 0.15 V} 240 390 0 0 0.2 0.2 {}
-C {capa.sym} 700 0 0 0 {name=C1 value=30f m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=l_C1_p lab=out_p}
-C {lab_pin.sym} 700 30 0 0 {name=l_C1_m lab=vss}
-T {wire load estimate, Gm drain to quad} 720 -10 0 0 0.2 0.2 {}
-C {capa.sym} 850 0 0 0 {name=C2 value=30f m=1}
-C {lab_pin.sym} 850 -30 0 0 {name=l_C2_p lab=out_n}
-C {lab_pin.sym} 850 30 0 0 {name=l_C2_m lab=vss}
-T {wire load estimate, Gm drain to quad} 870 -10 0 0 0.2 0.2 {}
-C {capa.sym} 700 450 0 0 {name=C3 value=15f m=1}
-C {lab_pin.sym} 700 420 0 0 {name=l_C3_p lab=tail}
-C {lab_pin.sym} 700 480 0 0 {name=l_C3_m lab=vss}
-T {wire load estimate, tail net} 720 440 0 0 0.2 0.2 {}

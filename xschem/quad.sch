@@ -57,27 +57,3 @@ C {lab_pin.sym} 250 -180 0 0 {name=l_R4_p lab=load_n}
 C {lab_pin.sym} 250 -120 0 0 {name=l_R4_m lab=out_n}
 C {lab_pin.sym} 230 -150 0 0 {name=l_R4_b lab=vss}
 T {RL of out_n, unit 2} 270 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -300 0 0 {name=C1 value=30f m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l_C1_p lab=out_p}
-C {lab_pin.sym} 1000 -270 0 0 {name=l_C1_m lab=vss}
-T {wire load estimate, load node} 1020 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1150 -300 0 0 {name=C2 value=30f m=1}
-C {lab_pin.sym} 1150 -330 0 0 {name=l_C2_p lab=out_n}
-C {lab_pin.sym} 1150 -270 0 0 {name=l_C2_m lab=vss}
-T {wire load estimate, load node} 1170 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=C3 value=20f m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l_C3_p lab=in_p}
-C {lab_pin.sym} 1000 30 0 0 {name=l_C3_m lab=vss}
-T {wire load estimate, quad source} 1020 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1150 0 0 0 {name=C4 value=20f m=1}
-C {lab_pin.sym} 1150 -30 0 0 {name=l_C4_p lab=in_n}
-C {lab_pin.sym} 1150 30 0 0 {name=l_C4_m lab=vss}
-T {wire load estimate, quad source} 1170 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1000 250 0 0 {name=C5 value=20f m=1}
-C {lab_pin.sym} 1000 220 0 0 {name=l_C5_p lab=lo_p}
-C {lab_pin.sym} 1000 280 0 0 {name=l_C5_m lab=vss}
-T {wire load estimate, LO gate route} 1020 240 0 0 0.2 0.2 {}
-C {capa.sym} 1150 250 0 0 {name=C6 value=20f m=1}
-C {lab_pin.sym} 1150 220 0 0 {name=l_C6_p lab=lo_n}
-C {lab_pin.sym} 1150 280 0 0 {name=l_C6_m lab=vss}
-T {wire load estimate, LO gate route} 1170 240 0 0 0.2 0.2 {}

@@ -80,6 +80,7 @@ The first line netlists every leaf cell from its schematic and runs the whole ci
 | xschem/ | leaf cells (schematics and symbols) and the xschemrc that points at the PDK |
 | spice/ | `doubal.spice`, the hand-written top level |
 | bench/ | ngspice testbenches, the noise figure bench and its estimator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws the quad and the Gm pair, and the script for their picture |
+| signoff/ | the sign-off configurations (the whole mixer, and each drawn cell), the locked limits and the pending list |
 | tests/ | unit tests, our own inputs in tests/cases/, patches of planted faults in tests/faults/ |
 | doc/ | design review, noise estimate method and notes on design failures |
