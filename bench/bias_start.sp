@@ -12,6 +12,16 @@ xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
 xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
 
+* Probes of the tail and one bleeder: kit devices driven with the terminal voltages of the
+* drawn ones, whose extracted fingers have no fixed names. They load no node of the bias.
+etail_d tail_d 0 xgm.tail 0 1
+xprobe_tail tail_d vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=40
++ ad='20*10*0.29' as='21*10*0.29' pd='2*20*10.29' ps='2*21*10.29' nrd='0.29/400' nrs='0.29/400' sa=0 sb=0 sd=0
+ebleed_d bleed_d 0 gm_p vdd 1
+ebleed_g bleed_g 0 vbp vdd 1
+xprobe_bleed bleed_d bleed_g 0 0 sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=16
++ ad='8*4*0.29' as='9*4*0.29' pd='2*8*4.29' ps='2*9*4.29' nrd='0.29/64' nrs='0.29/64' sa=0 sb=0 sd=0
+
 * 200 ohm differential RF source at zero EMF
 rrfp rf_p 0 100
 rrfn rf_n 0 100
@@ -38,8 +48,8 @@ let ibias_op = 0
 
 save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
 save i(vsup) v(supply) v(vbn) v(vcm) v(vbuf)
-save @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
-save @m.xgm.xmb1.msky130_fd_pr__pfet_01v8[id]
+save @m.xprobe_tail.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe_bleed.msky130_fd_pr__pfet_01v8[id]
 
 * (b) operating point from the zero state
 op
@@ -47,7 +57,7 @@ let iref_op = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let vcm_op = v(vcm)
 let vbuf_op = v(vbuf)
 let vbn_op = v(vbn)
-let ibias_op = -i(vsup) - @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
+let ibias_op = -i(vsup) - @m.xprobe_tail.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
 
 * (c) DC sweep of the supply from 0
 let points = 100
@@ -66,10 +76,10 @@ let startup_end = startup_wave[last]
 
 * settling: first sample after the last one outside 5 % of the final value
 let reference_wave = iref_wave
-let tail_wave = @m.xgm.xm3.msky130_fd_pr__nfet_01v8[id]
+let tail_wave = @m.xprobe_tail.msky130_fd_pr__nfet_01v8[id]
 let sink_wave = @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
 let sink_n_wave = @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
-let bleed_wave = @m.xgm.xmb1.msky130_fd_pr__pfet_01v8[id]
+let bleed_wave = @m.xprobe_bleed.msky130_fd_pr__pfet_01v8[id]
 
 let final = reference_wave[last]
 let latest = vecmax(time * (abs(reference_wave - final) gt 0.05 * abs(final)))

@@ -1,6 +1,7 @@
 * compression: conversion gain at -40 dBm and at -18 dBm available, one deck
 
 .include spice/doubal.spice
+.include bench/core_probes.spice
 
 * EMF of -40 and -18 dBm available from 200 ohm differential
 .param rf_small = 12.649m
@@ -33,9 +34,9 @@ cload if_p if_n 2p
 .control
 set num_threads=1
 save if_p if_n xdut.gm_p xdut.gm_n xdut.xgm.src_p xdut.xgm.src_n xdut.lo_gate_p xdut.lo_gate_n
-save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id]
 
 let gains = vector(2)
 let margins = vector(2)
@@ -59,8 +60,8 @@ while level < 2
   let quadrature = 2*mean(v_if*sin(omega_if*t_window))
   let gains[level] = 20*log10(sqrt(in_phase^2 + quadrature^2)/emf[level])
 
-  let margin_p = vecmin(v(xdut.gm_p) - v(xdut.xgm.src_p) - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin_n = vecmin(v(xdut.gm_n) - v(xdut.xgm.src_n) - @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_p = vecmin(v(xdut.gm_p) - v(xdut.xgm.src_p) - @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin_n = vecmin(v(xdut.gm_n) - v(xdut.xgm.src_n) - @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat])
   let margins[level] = margin_p
   if margin_n < margin_p
     let margins[level] = margin_n
@@ -68,8 +69,8 @@ while level < 2
 
   * quad current away from the LO crossings, as in conv
   let switched = abs(v(xdut.lo_gate_p) - v(xdut.lo_gate_n)) gt 0.9*supply_level
-  let quad_p = vecmin(@m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
-  let quad_n = vecmin(@m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
+  let quad_p = vecmin(@m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
+  let quad_n = vecmin(@m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
   let quad_least[level] = 1000*quad_p
   if quad_n < quad_p
     let quad_least[level] = 1000*quad_n

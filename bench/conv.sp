@@ -1,6 +1,7 @@
 * conv: conversion gain and power of the whole mixer
 
 .include spice/doubal.spice
+.include bench/core_probes.spice
 
 * -40 dBm available from 200 ohm differential is 12.65 mV peak EMF; -5 dBm from 100 ohm is 0.503 V
 .param rf_emf = 12.649m
@@ -30,10 +31,10 @@ cload if_p if_n 2p
 .control
 set num_threads=1
 save vdd if_p if_n i(vsupply) xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n xdut.xgm.src_p xdut.xgm.src_n
-save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[gm] @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[id] @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id]
 
 * the follower coupling (Rb Cc = 0.5 us) settles from the operating point first
 tran 10p 1.5738u 1.2u
@@ -49,14 +50,14 @@ let gain_db = 20*log10(if_amplitude/rf_emf)
 let power_mw = 1000*mean(v(vdd)*(-i(vsupply)))
 echo "gain_db = $&gain_db"
 echo "power_mw = $&power_mw"
-let gm_over_id = mean(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]) / mean(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[id])
+let gm_over_id = mean(@m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[gm]) / mean(@m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[id])
 echo "gm_over_id = $&gm_over_id"
 
 * Gm drain margin, quad gate crossing and sink headroom over the window
 let gm_vds_p = v(xdut.gm_p) - v(xdut.xgm.src_p)
 let gm_vds_n = v(xdut.gm_n) - v(xdut.xgm.src_n)
-let gm_drain_margin_v = vecmin(gm_vds_p - @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_n = vecmin(gm_vds_n - @m.xdut.xgm.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let gm_drain_margin_v = vecmin(gm_vds_p - @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_n = vecmin(gm_vds_n - @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat])
 if margin_n < gm_drain_margin_v
   let gm_drain_margin_v = margin_n
 end
@@ -64,8 +65,8 @@ echo "gm_drain_margin_v = $&gm_drain_margin_v"
 
 * least quad current with the gates more than 0.9 vdd apart, since node charge moves at the crossings
 let switched = abs(v(xdut.lo_gate_p) - v(xdut.lo_gate_n)) gt 0.9*mean(v(vdd))
-let quad_p = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
-let quad_n = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
+let quad_p = @m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
+let quad_n = @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id] + (1 - switched)
 let quad_least_ma = 1000*vecmin(quad_p)
 if vecmin(quad_n) < vecmin(quad_p)
   let quad_least_ma = 1000*vecmin(quad_n)
