@@ -13,10 +13,10 @@ rlon src_n lo_n 50
 
 xlim vdd_lim 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
 
-* quad with 1 mA pulled from each source node
+* quad with about 0.6 mA pulled from each source node, as the Gm pair does at tt
 xquad vdd 0 gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
-rgmp gm_p 0 1k
-rgmn gm_n 0 1k
+rgmp gm_p 0 1.5k
+rgmn gm_n 0 1.5k
 
 .control
 save v(supply) v(lo_gate_p) v(lo_gate_n) i(vlim)

@@ -43,30 +43,30 @@ C {lab_pin.sym} 270 10 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 230 -20 0 0 {name=l20 lab=o1_p}
 C {lab_pin.sym} 270 -20 0 1 {name=l21 lab=vss}
 T {same ratio as stage 1, so the same trip point keeps the duty} 290 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -180 0 0 {name=MP3P L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -180 0 0 {name=MP3P L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -150 0 1 {name=l22 lab=o3_p}
 C {lab_pin.sym} 570 -210 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 530 -180 0 0 {name=l24 lab=o2_p}
 C {lab_pin.sym} 570 -180 0 1 {name=l25 lab=vdd}
-T {same ratio} 590 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -20 0 0 {name=MN3P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {p/n 3 against 2.5, the first of the two skewed stages} 590 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -20 0 0 {name=MN3P L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -50 0 1 {name=l26 lab=o3_p}
 C {lab_pin.sym} 570 10 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 530 -20 0 0 {name=l28 lab=o2_p}
 C {lab_pin.sym} 570 -20 0 1 {name=l29 lab=vss}
-T {taper x2.4 toward the driver} 590 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -180 0 0 {name=MP4P L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {taper x3.4 from stage 2, so the 106 um driver still gets sharp edges} 590 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -180 0 0 {name=MP4P L=0.15 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -150 0 1 {name=l30 lab=out_p}
 C {lab_pin.sym} 870 -210 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 830 -180 0 0 {name=l32 lab=o3_p}
 C {lab_pin.sym} 870 -180 0 1 {name=l33 lab=vdd}
-T {strong pull-up, rises first: quad gates cross near 0.8 vdd} 890 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MN4P L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {strong pull-up for two 40 um quad gates, rises first, so the gates cross near 0.9 vdd at tt} 890 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MN4P L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -50 0 1 {name=l34 lab=out_p}
 C {lab_pin.sym} 870 10 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 830 -20 0 0 {name=l36 lab=o3_p}
 C {lab_pin.sym} 870 -20 0 1 {name=l37 lab=vss}
-T {weak pull-down, so the falling edge lags} 890 -40 0 0 0.2 0.2 {}
+T {weak pull-down (p/n 9.6), so the falling edge lags} 890 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CCn model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l38 lab=g1_n}
 C {lab_pin.sym} -400 530 0 0 {name=l39 lab=in_n}
@@ -94,22 +94,22 @@ C {lab_pin.sym} 270 550 0 1 {name=l55 lab=o2_n}
 C {lab_pin.sym} 270 610 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 230 580 0 0 {name=l57 lab=o1_n}
 C {lab_pin.sym} 270 580 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 550 420 0 0 {name=MP3N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 550 420 0 0 {name=MP3N L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 450 0 1 {name=l59 lab=o3_n}
 C {lab_pin.sym} 570 390 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 530 420 0 0 {name=l61 lab=o2_n}
 C {lab_pin.sym} 570 420 0 1 {name=l62 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 550 580 0 0 {name=MN3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 550 580 0 0 {name=MN3N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 550 0 1 {name=l63 lab=o3_n}
 C {lab_pin.sym} 570 610 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 530 580 0 0 {name=l65 lab=o2_n}
 C {lab_pin.sym} 570 580 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=MP4N L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=MP4N L=0.15 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 450 0 1 {name=l67 lab=out_n}
 C {lab_pin.sym} 870 390 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 830 420 0 0 {name=l69 lab=o3_n}
 C {lab_pin.sym} 870 420 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 850 580 0 0 {name=MN4N L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 580 0 0 {name=MN4N L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 550 0 1 {name=l71 lab=out_n}
 C {lab_pin.sym} 870 610 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 830 580 0 0 {name=l73 lab=o3_n}
