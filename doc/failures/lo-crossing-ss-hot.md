@@ -4,4 +4,4 @@
 
 **Cause.** At ss_hot the slow PMOS rises no faster than the NMOS falls, so the skew of the last stage alone barely lifts the crossing. Skew in an early stage moves its trip point and with it the duty.
 
-**Fix.** Only the third and last stages are skewed, and the last pull-up is 48 um. The crossing is 0.78 vdd at ss_hot and 0.87 at tt, with the duty at 52 % (lo_start and conv in the signoff run of the schematic netlists).
+**Fix.** Only the third and last stages are skewed. With the first 20 um quad the last pull-up was 48 um and the crossing 0.78 vdd at ss_hot. For the 40 um quad the last stage went to 96 um over 10 um and the third to 18 um over 6 um, which put the crossing at 0.83 vdd at ss_hot, 0.91 at tt and 0.79 at ff_hot, with the duty at 52 % (signoff sim of lo_start at the four corners, quad schematic).
