@@ -6,11 +6,11 @@ xdut vdd 0 gate_p gate_n vbn vbp out_p out_n gm_pair
 
 * Gate common mode from a copy of the bias cell's vcm replica: M1 over 10 at
 * 100 uA, 10 x RE and the tail stand-in, so that it tracks the corners as in
-* the mixer (about 1 V at tt)
+* the mixer (about 1.2 V at tt)
 iref_cm vdd vcm dc 100u
 xreplica vcm vcm replica_src 0 sky130_fd_pr__nfet_01v8 L=0.25 W=20 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xre_replica replica_src replica_tail 0 sky130_fd_pr__res_high_po W=1 L=2.55
-xtail_replica replica_tail 0 0 sky130_fd_pr__res_high_po W=1 L=7.0
+xtail_replica replica_tail 0 0 sky130_fd_pr__res_high_po W=1 L=6.0
 
 * 1 V differential ac on the gates
 vgate_p gate_p vcm dc 0 ac 0.5
