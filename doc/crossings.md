@@ -6,7 +6,7 @@ The four locked corners leave out three crossings of the specification's ranges.
 make crossings
 ```
 
-which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run on the committed sources of the corner closing, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing.
+which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run at commit e0c9f73, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing.
 
 | Crossing | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|
