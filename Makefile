@@ -45,7 +45,7 @@ picture: layout
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-bench: netlist
+bench: netlist layout
 	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
 
 signoff: netlist layout
