@@ -43,7 +43,6 @@ C {lab_pin.sym} 380 0 0 0 {name=l_M2_g lab=gate_n}
 C {lab_pin.sym} 420 30 0 1 {name=l_M2_s lab=out_n}
 C {lab_pin.sym} 420 0 0 1 {name=l_M2_b lab=out_n}
 T {equal to M1, body tied to source in its own p-well} 440 -60 0 0 0.2 0.2 {}
-T {The p-well to deep n-well junctions are left out because ngspice stalls on the kit's junction model during a supply ramp from 0 V.} -520 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l_M3_d lab=out_p}
 C {lab_pin.sym} -20 300 0 0 {name=l_M3_g lab=vbn}
@@ -72,3 +71,17 @@ C {capa.sym} 850 0 0 0 {name=C6 value=40f m=1}
 C {lab_pin.sym} 850 -30 0 0 {name=l_C6_p lab=out_n}
 C {lab_pin.sym} 850 30 0 0 {name=l_C6_m lab=vss}
 T {wire load estimate, route to the IF port} 870 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} -200 0 0 0 {name=D1 model=model__parasitic__rf_diode_pw2dn area=600 perim=110 spiceprefix=X}
+C {lab_pin.sym} -200 30 0 0 {name=l_D1_a lab=out_p}
+C {lab_pin.sym} -200 -30 0 0 {name=l_D1_c lab=vdd}
+T {p-well around M1 to the deep n-well at vdd, 600 um2 and 110 um} -180 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D2 model=model__parasitic__rf_diode_pw2dn area=600 perim=110 spiceprefix=X}
+C {lab_pin.sym} 200 30 0 0 {name=l_D2_a lab=out_n}
+C {lab_pin.sym} 200 -30 0 0 {name=l_D2_c lab=vdd}
+T {as D1, for M2} 220 -10 0 0 0.2 0.2 {}
+T {D1 and D2 use the kit's RF junction card from its ngspice tree, because the plain pw2dn card puts 1.5e-12 ohm in series and stalls the supply ramp near 0 V.
+The corner library lacks the card's two multipliers. 0.982 times its p-well factor gives the kit's tt, ss and ff area values, and the perimeter one only scales a branch of 1e-18 um2.} -520 40 0 0 0.2 0.2 {}
+C {code_shown.sym} -520 120 0 0 {name=junction_model only_toplevel=false place=header format="tcleval( @value )" value=".include $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice
+.include $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__rf_diode_pw2dn.model.spice
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = \{0.982 * sw_func_pw_dnw_cj\}
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = 0.96304"}
