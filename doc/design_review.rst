@@ -66,7 +66,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - At ss_hot the Gm drain has 0.15 V of margin while a -20 dBm tone moves each load node by about 0.25 V, so the pair compresses near -20 dBm. A sweep with fixed drains and a linear load cannot show it.
      - serious
      - The Gm sweep for the model runs with the quad and RL connected and the LO gates held in one switched state, at each corner, and the model fits the differential load current of that sweep.
-     - Pending as ``model`` with this rule. A conv run on the schematic netlists with the tone raised to -20 dBm (a scratch copy of the deck) read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB. At ss_hot the Gm devices are already 76 mV under Vdsat at -40 dBm, so the gain row there is pending as well.
+     - The model's sweep is pending as ``model`` with this rule. On the circuit side the stack was restored (B1 to B3), and the compression bench now runs conv at -40 and -18 dBm at every corner. Before that, a scratch copy of conv at -20 dBm on the first cut read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB.
    * - B1
      - At ss_hot the Gm drain sits one quad Vgs, with body effect, under the LO high level. A W 20 um quad at the planned 0.66 mA leaves the Gm device only 0.03 to 0.09 V above Vdsat before the tone and the crossings.
      - serious
