@@ -26,27 +26,53 @@ The RF is AC-coupled onto a resistively degenerated NMOS pair. A quad of NMOS sw
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/doubal.toml` on the committed sources (RUN_NOTE). The drawn core (`gm_pair` and `quad`) is simulated from its extracted layout, with Magic's wiring capacitance, in every bench of the whole mixer. The other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) are schematic netlists with junction areas and estimated wire loads. The model does not exist yet. The noise figure is a frozen-phase estimate, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
+Every figure below comes from one `signoff run signoff/doubal.toml` on the committed sources (the run inside `.ci/run` on a clean clone of commit 2dde5d6, 8 cores). The drawn core (`gm_pair` and `quad`) is simulated from its extracted layout, with Magic's wiring capacitance, in every bench of the whole mixer. The other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) are schematic netlists with junction areas and estimated wire loads. The model does not exist yet. The noise figure is a frozen-phase estimate, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-ROWS
+| Conversion gain, source EMF to IF load (dB) | at least 4 | 7.51 | 7.33 | 7.62 | 7.44 | core extracted | conv |
+| Supply power with the LO running (mW) | at most 12, tt | 8.91 | 6.01 | 11.99 | 13.47 | core extracted | conv |
+| DSB noise figure estimate (dB) | at most 14 (11 at tt, stretch) | 9.05 | 8.12 | 9.10 | 9.31 | core extracted | nf |
+| IF output offset sigma, 30 mismatch samples (mV) | at most 10 | 3.84 |  |  |  | core extracted | offset |
+| Bias settling after a 1 us supply ramp (us) | at most 2 | 1.41 | 1.75 | 1.38 | 1.16 | core extracted | bias_start |
+| Bias reference current, least of three starts (uA) | at least 1 | 25.5 | 17.0 | 37.4 | 37.6 | core extracted | bias_start |
+| LO limiter settling to full swing and 45 to 55 % duty (us) | at most 2 | 0.90 | 0.90 | 0.90 | 0.90 | core extracted | lo_start |
+| Phase margin of the self-biased limiter stage (deg) | at least 60 | 91.4 | 89.7 | 85.9 | 93.0 | core extracted | lo_loop |
+| Compression, gain at -40 dBm less gain at -18 dBm (dB) | at most 1 (own row) | 0.29 | 0.43 | 0.26 | 0.21 | core extracted | compression |
+| Least Gm drain margin above Vdsat, -40 dBm (V) | at least 0.1 (own row) | 0.421 | 0.408 | 0.157 | 0.391 | core extracted | conv |
+| LO settling in each of 30 mismatch samples (us) | at most 2 (own row) | 0.90 |  |  |  | core extracted | lo_start |
+| IIP3 on the model (dBm) | at least -8 | not built |  |  |  | model | model |
+| Model gain against the transistors (dB) | at most 0.5 | not built |  |  |  | model | model |
 
-Power is limited at tt only, so the ff_hot figure is no miss. The rows gm_drain_margin, compression and lo_duty_mismatch are our own. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp, and their duty of out_p spans SPAN.
+Power is limited at tt only, so the ff_hot figure is no miss. The rows gm_drain_margin, compression and lo_duty_mismatch are our own. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp, and their duty of out_p spans 51.5 to 52.9 %.
 
 Design figures of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|
-DESIGN
+| Quad gate crossing, fraction of vdd (conv) | 0.909 | 0.969 | 0.833 | 0.788 | core extracted |
+| Least quad current between LO edges, -40 dBm (mA, conv) | 0.481 | 0.453 | 0.649 | 0.496 | core extracted |
+| Least quad current between LO edges, -18 dBm (mA, compression) | 0.104 | 0.121 | 0.239 | 0.139 | core extracted |
+| Least Gm drain margin above Vdsat, -18 dBm (V, compression) | 0.328 | 0.324 | 0.056 | 0.276 | core extracted |
+| Sink headroom above Vdsat (V, conv) | 0.408 | 0.300 | 0.487 | 0.522 | core extracted |
+| Gm device gm/I (1/V, conv) | 16.6 | 20.5 | 12.7 | 13.7 | core extracted |
+| Bleeder current, each side (mA, bias_start) | 0.45 | 0.19 | 0.76 | 0.80 | core extracted |
+| Gm tail current (mA, bias_start) | 1.95 | 1.35 | 2.91 | 2.82 | core extracted |
+| Noise estimate without the front-end correction (dB, nf) | 10.86 | 10.06 | 10.96 | 11.35 | core extracted |
+| Noise estimate referred to Gc and to the transient gain (dB, nf) | 8.77 / 9.05 | 7.89 / 8.12 | 8.87 / 9.10 | 8.88 / 9.31 | core extracted |
+| Frozen-phase gain Gc beside the transient gain (dB, nf) | 7.79 / 7.51 | 7.56 / 7.33 | 7.84 / 7.62 | 7.85 / 7.43 | core extracted |
+| LO duty of out_p (%, lo_start) | 52.2 | 53.6 | 52.1 | 51.4 | core extracted |
+| LO rise and fall, 10 to 90 % (ps, lo_start) | 44 / 58 | 45 / 63 | 54 / 71 | 48 / 60 | core extracted |
+| Limiter supply current (mA, lo_start) | 0.62 | 0.52 | 0.57 | 0.85 | core extracted |
 
-At tt the Gm pair (with its bleeders) makes SHARES of the output noise (nf). The planted fault `no_startup` (start-up gate tied to vss) fails bias_no_zero_state at every corner in the same run.
+At tt the Gm pair (with its bleeders) makes 64 %, the source 16 %, the quad and its loads 14 % and the followers 6 % of the output noise (nf). The planted fault `no_startup` (start-up gate tied to vss) fails bias_no_zero_state at every corner in the same run.
 
 Each drawn cell has its own configuration of kind analog, run in CI beside the whole mixer. Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the planted layout fault `quad_gate_lo_phase` (one quad gate on the wrong LO phase) fails LVS.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Configuration |
 |---|---|---|---|---|---|---|---|
-CELLS
+| Quad transimpedance with lo_p high (ohm) | 1400 to 2200 (own row) | 1800 | 1991 | 1581 | 1587 | extracted | signoff/quad.toml |
+| Gm pair Geff at 433.92 MHz (mS) | 4 to 8 (own row) | 5.48 | 5.39 | 5.62 | 5.63 | extracted | signoff/gm_pair.toml |
 
 The crossings that the locked corners leave out were run once outside CI (`make crossings`), with their figures in doc/crossings.md. Every row holds there. The LO crossing target of 0.75 vdd is missed at ff, 1.71 V, 85 C (0.72 vdd), which stays in signoff/pending.
 
@@ -63,7 +89,7 @@ python3 -m pip install -r requirements.txt && make bench BENCH=conv CORNER=tt
 make check
 ```
 
-The first line netlists every leaf cell from its schematic, draws the core with Magic and runs the whole circuit at tt with the core extracted, printing gain, power and the design figures. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2 min 25 s (13.5 CPU minutes), most of it in the conv and nf transients and the 30 offset samples.
+The first line netlists every leaf cell from its schematic, draws the core with Magic and runs the whole circuit at tt with the core extracted, printing gain, power and the design figures. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took 17 min 10 s (126 CPU minutes), most of it in the conv, compression and nf transients on the extracted core and the 30 offset and 30 LO mismatch samples. The extracted core has one transistor a finger, which makes a whole-mixer transient about three times slower than on the schematics.
 
 ## Layout of the repository
 
