@@ -25,7 +25,7 @@ M1 and M2 (W 200, L 0.25, nf 20) are each split into two groups of ten fingers, 
 
 The bleeders MB1 and MB2 repeat the A B B A pattern above the pair, in their own n-well with a vdd tap ring, and all their fingers share one gate bar (vbp). The four RE units sit under the pair as R1 R3 R4 R2 and the tail (one device of 40 fingers) under them. The whole cell is inside one substrate ring.
 
-Every size of gm_pair is a variable at the top of the script. A change of `bleed_w` and `bleed_nf` moves the bleeder row, its n-well and the output columns with it (W 40 with nf 10 was drawn once as a check and passed DRC). The three bleeder tracks need a finger of at least 2.5 um. Note that bench/gm_geff.sp holds its own copy of the bleeder diode (W 4, a sixteenth of a bleeder), which must follow a change of the bleeder size.
+Every size of gm_pair is a variable at the top of the script. A change of `bleed_w` and `bleed_nf` moves the bleeder row, its n-well and the output columns with it (W 40 with nf 10 was drawn once as a check and passed DRC). The three bleeder tracks need a finger of at least 2.5 um. Note that bench/gm_geff.sp holds its own copy of the bleeder diode (W 4, a sixteenth of a bleeder), and the benches hold probe copies of the core devices. tests/test_probe_sizes.py fails when one of them no longer matches its cell.
 
 ## Ports
 
