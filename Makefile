@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
 
-.PHONY: all netlist layout picture test bench signoff pending check crossings clean
+.PHONY: all netlist layout picture test bench signoff pending check crossings two_tone clean
 
 all: netlist layout
 
@@ -66,6 +66,25 @@ crossings: netlist layout
 	    >build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# Two-tone intercept of the whole mixer at tt with the core extracted, outside CI.
+# The two levels run side by side, one ngspice each.
+TWO_TONE_LEVELS := -30 -36
+
+two_tone: netlist layout
+	@mkdir -p build/two_tone
+	@pids=""; for level in $(TWO_TONE_LEVELS); do \
+	  signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=$$level --out build/two_tone/level$$level \
+	    >build/two_tone/level$$level.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for level in $(TWO_TONE_LEVELS); do \
+	  head -n 1 build/two_tone/level$$level.log; \
+	  grep -q "iip3_dbm=" build/two_tone/level$$level.log || { echo "no intercept at $$level dBm"; status=1; }; \
+	done; exit $$status
+	@awk -F'[=,]' 'BEGIN { n = 0 } /^two_tone tt/ { for (i = 1; i < NF; i++) { if ($$i ~ /^ *tone_dbm$$/) tone[n] = $$(i + 1); if ($$i ~ /^ *im3_dbv$$/) im3[n] = $$(i + 1) } n++ } \
+	  END { printf "im3_slope_db_per_db = %.2f\n", (im3[0] - im3[1]) / (tone[0] - tone[1]) }' \
+	  $(patsubst %,build/two_tone/level%.log,$(TWO_TONE_LEVELS))
 
 # CI and the README's test command
 check: netlist test signoff pending
