@@ -1,0 +1,82 @@
+# Two-tone intercept on transistors
+
+The specification judges IIP3 on the real-number model. Beside it we keep one figure from the transistors: a two-tone transient of the whole mixer at tt, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout and the other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) as schematic netlists. It is too long for CI, so it runs by hand and its result is kept here.
+
+At tt the mixer's IIP3 is -3.4 dBm available from 200 ohm, 4.6 dB better than the specification's -8 dBm.
+
+## Bench
+
+`bench/two_tone.sp` uses the conv fixture: the LO at 423.22 MHz and -5 dBm from 100 ohm differential, 1 kohm in parallel with 2 pF at the IF, and 0.2 ohm in series with the supply. The RF source is two sine sources in series on each side of the 200 ohm differential source, at 433.82 and 434.02 MHz, each with the same EMF. The level of each tone is the parameter `tone_dbm`, the power that it makes available from 200 ohm, so its peak EMF is sqrt(8 x 200 ohm x P). For example, -30 dBm is 40 mV peak.
+
+After the same 1.2 us of settling as conv, the deck takes direct Fourier sums of `v(if_p) - v(if_n)` over the next 5 us, on a 10 ps grid from `linearize`, with the closing point dropped. The bins are 200 kHz apart, and each one that we read holds a whole number of periods:
+
+| Bin (MHz) | Periods in 5 us | Content | Printed as |
+|---|---|---|---|
+| 10.6, 10.8 | 53, 54 | the two IF tones | `fund_low_dbv`, `fund_high_dbv`, and their mean `fund_dbv` |
+| 10.4, 11.0 | 52, 55 | third-order products (2 f1 - f2, 2 f2 - f1) | `im3_low_dbv`, `im3_high_dbv`, and the larger `im3_dbv` |
+| 10.2, 11.2 | 51, 56 | fifth-order products | `im5_dbv`, the larger |
+| 9.4, 12.0 | 47, 60 | thirteenth-order products only | `floor_dbv`, the larger |
+
+Levels are peak amplitudes in dB re 1 V. The intercept is
+
+IIP3 = P_tone + (L_fund - L_im3) / 2
+
+with P_tone from the EMF that the source really carries. The deck also prints `gain_db` (mean IF tone against the EMF of one tone, as in conv) and `im3_above_floor_db`. It checks that every bin fits the window to within 1e-6 of a period (`window_cycle_error`) and prints none of the figures otherwise, because a broken window leaks the IF tones straight into the IM3 bins.
+
+Note that 10.2 MHz is not an empty bin here. Every bin at 10.6 MHz plus a multiple of 200 kHz holds some odd-order product, and 10.2 MHz holds 3 f1 - 2 f2. The floor is therefore read at 9.4 and 12.0 MHz, where the first product is of order 13.
+
+## Levels and tolerances
+
+We run two levels 6 dB apart, -30 and -36 dBm per tone. Two equal tones at -30 dBm have the peak envelope of one tone at -24 dBm, which is 6 dB under the -18 dBm tone of the compression bench (0.29 dB of compression at tt). At -36 dBm the third-order products still stand 24 dB above the floor.
+
+The deck sets `reltol=1e-4`, ten times tighter than ngspice's default, and a maximum step of 10 ps (`tran 10p 6.2u 1.2u 10p`), which is 236 points per LO period. Neither limits the result. We checked this once at -30 dBm, on the schematic netlists of every cell, with scratch copies of the deck:
+
+| Schematic run at -30 dBm | IM3 (dBV) | Floor (dBV) | IIP3 (dBm) | Wall time |
+|---|---|---|---|---|
+| reltol 1e-4, step 10 ps (as committed) | -73.50 | -110.99 | -3.47 | 4 min 13 s |
+| reltol 1e-3, step 10 ps | -73.45 | -110.93 | -3.49 | 3 min 25 s |
+| reltol 1e-4, step 5 ps | -73.44 | -110.85 | -3.49 | 5 min 47 s |
+| reltol 1e-4, step 10 ps, tones off (`tone_dbm=-200`) | -262.7 | -263.1 | | 4 min 3 s |
+
+With the tones off, every bin of the differential output is below -260 dBV, because the nominal circuit is exactly balanced. The floor therefore comes with the tones and not from the solver. It does not move with reltol or the step, and it fell 5.2 dB when the tones fell 6 dB. We read it as leakage of the strong components near the RF and LO frequencies (the tones themselves, the sum products), which are not whole periods of the 5 us window.
+
+## Running it
+
+```
+make two_tone
+```
+
+builds the leaf netlists and the core layout, then runs both levels side by side, one ngspice each, as
+
+```
+signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-30 --out build/two_tone/level-30
+signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-36 --out build/two_tone/level-36
+```
+
+It prints the summary line of each run and the slope of `im3_dbv` against `tone_dbm`, and fails when a run fails or prints no intercept. `bench/two_tone.toml` holds the locked tt corner (tt, 1.8 V, 27 C) and the same cells and layout keys as the sign-off configuration of the whole mixer.
+
+## Results
+
+The figures below come from one `make two_tone` at commit 65effc2 on a machine with 8 cores. The two runs took 15 min 28 s of wall time together (30 min 48 s of CPU time). A single level alone took 15 min 8 s, five times the 3 minutes of conv, because the transient is four times longer and reltol is tighter.
+
+| Figure | -30 dBm per tone | -36 dBm per tone | Netlist |
+|---|---|---|---|
+| Gain of each tone, source EMF to IF (dB) | 7.46 | 7.50 | core extracted |
+| IF tone at 10.6 / 10.8 MHz (dBV peak) | -20.50 / -20.50 | -26.46 / -26.46 | core extracted |
+| IM3 at 10.4 / 11.0 MHz (dBV peak) | -73.83 / -73.68 | -92.47 / -91.80 | core extracted |
+| IM5, the larger (dBV peak) | -109.66 | -115.49 | core extracted |
+| Floor at 9.4 and 12.0 MHz, the larger (dBV peak) | -110.49 | -115.65 | core extracted |
+| IM3 above the floor (dB) | 36.8 | 23.8 | core extracted |
+| IIP3 (dBm, available from 200 ohm) | -3.41 | -3.33 | core extracted |
+
+IM3 moves 3.02 dB for each dB of tone level between the two runs, so both levels are in the third-order region, and the two intercepts agree within 0.1 dB.
+
+## What it means
+
+The whole mixer on transistors, at tt with the core extracted, has an IIP3 of -3.4 dBm available from 200 ohm. This is a design figure and not a sign-off row: the specification's -8 dBm is judged on the model at every corner, and this bench runs at tt alone. It is the figure that the model's IIP3 can be held against at tt.
+
+It agrees with the compression bench. A pure third-order law with an intercept at -3.4 dBm compresses a single -18 dBm tone by 0.31 dB, against 0.29 dB measured there at tt.
+
+The fifth-order products reach the floor at both levels, so `im5_dbv` says only that IM5 is below about -110 dBV at -30 dBm. At -36 dBm the floor sits 24 dB under IM3, which can move IM3 by up to 0.6 dB in the worst phase. That is why IM3 at 10.4 and 11.0 MHz differ by 0.7 dB there against 0.15 dB at -30 dBm, and why we quote the intercept at -30 dBm.
+
+Not run: the other corners, the crossings and mismatch. The same bench with `--schematic` does not run on this configuration, because signoff then copies the follower's netlist without its include of the kit's RF pw2dn junction model, and ngspice stops on an unknown subcircuit. The schematic figures above come from a scratch configuration that lists no layout, so that signoff includes each netlist as it is.
