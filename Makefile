@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
 
-.PHONY: all netlist layout picture test bench signoff pending check crossings two_tone clean
+.PHONY: all netlist layout picture test model bench signoff pending check crossings two_tone plots clean
 
 all: netlist layout
 
@@ -44,6 +44,12 @@ picture: layout
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# The model's testbench at its default parameters, which checks itself against its closed forms
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/doubal_tb.vvp model/doubal.sv model/doubal_tb.sv
+	vvp -n build/model/doubal_tb.vvp
 
 bench: netlist layout
 	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
@@ -86,8 +92,12 @@ two_tone: netlist layout
 	  END { printf "im3_slope_db_per_db = %.2f\n", (im3[0] - im3[1]) / (tone[0] - tone[1]) }' \
 	  $(patsubst %,build/two_tone/level%.log,$(TWO_TONE_LEVELS))
 
+# Datasheet plots from the last whole run of signoff/doubal.toml
+plots:
+	$(PYTHON) doc/plots.py build/signoff/doubal doc
+
 # CI and the README's test command
-check: netlist test signoff pending
+check: netlist test model signoff pending
 
 clean:
 	rm -rf build

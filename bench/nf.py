@@ -2,7 +2,6 @@
 """nf: frozen-phase DSB noise figure of the whole mixer at one signoff corner."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nf_estimate as est  # noqa: E402
+from ngspice_run import BenchError, environment, run_ngspice, vector  # noqa: E402
 
 TOP = Path("spice/doubal.spice")
 
@@ -42,38 +42,7 @@ rload if_p if_n 1k noisy=0
 cload if_p if_n 2p
 """
 
-ERRORS = re.compile(
-    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|^Too (few|many) parameters for subcircuit",
-    re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave output that cannot be used."""
-
-
-# Environment and top level
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}; run this bench through signoff")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file: {os.environ[name]}")
-    try:
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    found = re.findall(r"(?im)^\.temp\s+(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
-    if [float(value) for value in found] != [temp]:
-        raise BenchError(f"the corner header sets .temp {found}, SIGNOFF_TEMP is {temp}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, temp
-
+# Top level
 
 def read_top(path):
     """Ports and instances (name, nodes, cell) of the doubal subcircuit."""
@@ -116,31 +85,6 @@ def subcircuit(name, ports, instances):
 
 
 # ngspice
-
-def run_ngspice(folder, stem, body):
-    """Run one deck in the work folder and return its log text."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    deck = folder / f"{stem}.sp"
-    log = folder / f"{stem}.log"
-    deck.write_text(f"* nf {stem}\n.include \"{header}\"\n.include \"{netlist}\"\n\n{body}\n.end\n")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, timeout=1500)
-    text = log.read_text(errors="replace")
-    problems = [match.group(0).strip() for match in ERRORS.finditer(text)]
-    if done.returncode != 0 or problems:
-        reason = problems[0] if problems else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {stem}: {reason}; see {log}")
-    return text
-
-
-def vector(plot, name, where):
-    for key in (name, f"v({name})"):
-        if key in plot:
-            return plot[key]
-    raise BenchError(f"{where} has no vector {name}")
-
 
 def source_dtemp(temp):
     # ngspice's noise analysis does not honour a resistor's temp= (temp=16.85 makes noise as at
@@ -186,7 +130,7 @@ write tran.raw if_p if_n xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n
 .endc
 """
     (folder / "tran.raw").unlink(missing_ok=True)
-    run_ngspice(folder, "tran", body)
+    run_ngspice(folder, "tran", body, "nf")
     plot = est.read_raw(folder / "tran.raw")[-1]
     times = vector(plot, "time", "tran.raw")
     if times.size < 100 or times[0] > SETTLE + STEP or times[-1] < stop - STEP:
@@ -234,7 +178,7 @@ write front.raw all
 .endc
 """
     (folder / "front.raw").unlink(missing_ok=True)
-    run_ngspice(folder, "front", body)
+    run_ngspice(folder, "front", body, "nf")
     plot = est.read_raw(folder / "front.raw")[-1]
     frequency = vector(plot, "frequency", "front.raw")
     if frequency.size != 2 or not np.allclose(frequency, [F_IF, F_RF], rtol=1e-6):
@@ -315,7 +259,7 @@ end
 """
     for name in ("op.raw", "ac.raw", "noise.raw"):
         (folder / name).unlink(missing_ok=True)
-    run_ngspice(folder, "phases", body)
+    run_ngspice(folder, "phases", body, "nf")
 
     operating = est.read_raw(folder / "op.raw")
     ac = est.read_raw(folder / "ac.raw")

@@ -321,9 +321,10 @@ module doubal_tb;
              (tone_gap_db <= TONE_LIMIT) ? "pass" : "FAIL");
     if (!(tone_gap_db <= TONE_LIMIT)) failed = 1'b1;
 
-    // Level sweep for the plot
+    // Level sweep for the plot. The fitted polynomial holds only over the range that the stated
+    // two-tone level fills, so the sweep stops at that level.
     if (SWEEP == 1) begin
-      for (int level = -50; level <= -10; level += 5) begin
+      for (int level = -50; level <= TWO_TONE_DBM; level += 4) begin
         two_tone(level, sweep_fund, sweep_im3, sweep_gap);
         $display("sweep level_dbm = %0d fund_dbv = %.4f im3_dbv = %.4f", level, sweep_fund, sweep_im3);
       end
