@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
 import nf_estimate as est  # noqa: E402
-from ngspice_run import BenchError, environment, run_ngspice, vector  # noqa: E402
+from ngspice_run import BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "doubal.spice"
@@ -27,7 +27,6 @@ F_LO = 423.22e6
 F_IF = F_RF - F_LO
 GAIN_DBM = -40.0
 TWO_TONE_DBM = -34.0
-LO_EMF = 0.503
 
 # The fit covers the peak gate voltage of the two tones with a little room
 FIT_MARGIN = 1.1
@@ -186,10 +185,7 @@ vrf_p rf_src_p 0 dc 0 sin(0 {emf / 2:.8g} {F_RF:.8g})
 vrf_n rf_src_n 0 dc 0 sin(0 {-emf / 2:.8g} {F_RF:.8g})
 rrf_p rf_src_p rf_p 100
 rrf_n rf_src_n rf_n 100
-vlo_p lo_src_p 0 dc 0 sin(0 {LO_EMF / 2} {F_LO:.8g})
-vlo_n lo_src_n 0 dc 0 sin(0 {-LO_EMF / 2} {F_LO:.8g})
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
+{lo_source()}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 {FIXTURE_LOAD}
 .control

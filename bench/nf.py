@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nf_estimate as est  # noqa: E402
-from ngspice_run import BenchError, environment, run_ngspice, vector  # noqa: E402
+from ngspice_run import BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
 
 TOP = Path("spice/doubal.spice")
 
@@ -20,7 +20,6 @@ F_RF = 433.92e6
 F_LO = 423.22e6
 F_IF = F_RF - F_LO
 RF_EMF = 12.649e-3
-LO_EMF = 0.503
 
 PHASES = 64
 SETTLE = 0.3e-6
@@ -113,11 +112,7 @@ def transient(folder, temp):
 
 {FIXTURE_SUPPLY}
 {rf_source(temp, transient=True)}
-vlo_p lo_src_p 0 dc 0 sin(0 {LO_EMF / 2} {F_LO})
-vlo_n lo_src_n 0 dc 0 sin(0 {-LO_EMF / 2} {F_LO})
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
-
+{lo_source()}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 {FIXTURE_LOAD}
 .control

@@ -12,6 +12,10 @@ ERRORS = re.compile(
     re.MULTILINE)
 
 
+LO_FREQUENCY = 423.22e6
+LO_EMF = 0.503
+
+
 class BenchError(RuntimeError):
     """A simulation failed or gave output that cannot be used."""
 
@@ -60,3 +64,11 @@ def vector(plot, name, where):
         if key in plot:
             return plot[key]
     raise BenchError(f"{where} has no vector {name}")
+
+
+def lo_source():
+    """The LO as every whole-mixer bench drives it: -5 dBm from 100 ohm differential."""
+    return (f"vlo_p lo_src_p 0 dc 0 sin(0 {LO_EMF / 2} {LO_FREQUENCY:.8g})\n"
+            f"vlo_n lo_src_n 0 dc 0 sin(0 {-LO_EMF / 2} {LO_FREQUENCY:.8g})\n"
+            "rlo_p lo_src_p lo_p 50\n"
+            "rlo_n lo_src_n lo_n 50\n")

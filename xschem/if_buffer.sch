@@ -13,6 +13,10 @@ C {ipin.sym} -500 -240 0 0 {name=p5 lab=in_p}
 C {ipin.sym} -500 -200 0 0 {name=p6 lab=in_n}
 C {opin.sym} -500 -160 0 0 {name=p7 lab=out_p}
 C {opin.sym} -500 -120 0 0 {name=p8 lab=out_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 -330 0 0 {name=l_CF_p lab=in_p}
+C {lab_pin.sym} -200 -270 0 0 {name=l_CF_m lab=in_n}
+T {1 pF across the load nodes. It shunts the 857 MHz sum product, which the followers would otherwise drive into the 2 pF load where their Vgs bends, for 0.05 dB of gain} -420 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l_C1_p lab=in_p}
 C {lab_pin.sym} 0 -270 0 0 {name=l_C1_m lab=gate_p}

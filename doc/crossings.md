@@ -6,7 +6,7 @@ The four locked corners leave out three crossings of the specification's ranges.
 make crossings
 ```
 
-which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run at commit e0c9f73, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing.
+which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run at commit f02f8d7, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing. An earlier run at e0c9f73 took the core as schematics, because bench/crossings.toml lacked the layout keys (doc/failures/crossings-schematic-core.md), and read gain 0.05 to 0.11 dB higher.
 
 | Crossing | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|
@@ -16,18 +16,18 @@ which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, 
 
 | Figure | Limit or target | ff_low_hot | ss_hot_high | ss_cold_low |
 |---|---|---|---|---|
-| Conversion gain (dB, conv) | at least 4 | 7.17 | 7.52 | 7.56 |
-| Supply power (mW, conv) | at most 12 at tt only | 8.99 | 8.09 | 8.45 |
-| Least Gm drain margin above Vdsat (V, conv) | at least 0.1 | 0.294 | 0.268 | 0.347 |
-| Least quad current (mA, conv) | above the RF swing | 0.309 | 0.420 | 0.641 |
-| Quad gate crossing (fraction of vdd, conv) | at least 0.75 (target) | **0.717** | 0.850 | 0.959 |
-| Sink headroom (V, conv) | positive | 0.455 | 0.438 | 0.324 |
+| Conversion gain (dB, conv) | at least 4 | 7.06 | 7.45 | 7.51 |
+| Supply power (mW, conv) | at most 12 at tt only | 9.08 | 8.13 | 8.49 |
+| Least Gm drain margin above Vdsat (V, conv) | at least 0.1 | 0.307 | 0.272 | 0.346 |
+| Least quad current (mA, conv) | above the RF swing | 0.298 | 0.422 | 0.646 |
+| Quad gate crossing (fraction of vdd, conv) | at least 0.75 (target) | **0.723** | 0.843 | 0.956 |
+| Sink headroom (V, conv) | positive | 0.457 | 0.443 | 0.329 |
 | Bias settling (us, bias_start) | at most 2 | 1.38 | 1.61 | 1.34 |
 | Bias reference current (uA, bias_start) | at least 1 | 28.1 | 24.4 | 25.2 |
 | LO settling (us, lo_start) | at most 2 | 0.90 | 0.90 | 0.90 |
-| LO duty of out_p (%, lo_start) | 45 to 55 | 51.1 | 52.0 | 53.1 |
+| LO duty of out_p (%, lo_start) | 45 to 55 | 51.2 | 52.2 | 53.2 |
 | Limiter phase margin (deg, lo_loop) | at least 60 | 92.7 | 86.2 | 89.5 |
 
-Every row of the specification holds at the three crossings. The one miss is a design target, not a row: at ff_low_hot the quad gates cross at 0.717 vdd (0.724 in lo_start), under the 0.75 vdd that the plan asks of the limiter. Fast NMOS pull-downs against a low supply lower the crossing, and the skew of the last stage does not make up for it. The Gm drain keeps 0.29 V above Vdsat there, so the target's purpose still holds. It stays listed in signoff/pending as `lo_crossing_ff_low_hot`.
+Every row of the specification holds at the three crossings. The one miss is a design target, not a row: at ff_low_hot the quad gates cross at 0.723 vdd (0.740 in lo_start), under the 0.75 vdd that the plan asks of the limiter. Fast NMOS pull-downs against a low supply lower the crossing, and the skew of the last stage does not make up for it. The Gm drain keeps 0.31 V above Vdsat there, so the target's purpose still holds. It stays listed in signoff/pending as `lo_crossing_ff_low_hot`.
 
 The quad current at ff_low_hot is the least of the four corners and crossings, because the bleed takes most of the fast, hot Gm current while the quad current follows the bleeder diode's Vsg, which is lowest there.
