@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - With the input caps inside the Gm pair, a DC sweep leaves both gates at vcm, the fit gives a1 = a3 = 0 and the model rows have no value.
      - serious
      - The caps and gate resistors are the leaf ``rf_input``, so ``gm_pair`` has its gates as ports.
-     - Structure now. The fit tests (tanh pair, flat sweep, slope against Geff) come with the model, pending as ``model``.
+     - The model bench sweeps ``gm_pair`` through its gates at every corner. Fit tests in tests/test_model_fit.py (a tanh pair recovered within 0.2 dB, a flat, a missing and a garbled sweep that must fail, the fitted slope against Geff from an operating point within 15 %, a kink inside the fit range that must read lower). The bench itself stops when its slope is more than 15 % off Geff from its own operating point. The planted fault ``re_short`` must pull model.iip3_dbm under -8 dBm.
    * - R2
      - The frozen-phase average counts gate-resistor noise and Gm flicker at 10.7 MHz, where they are far denser than around the LO harmonics. The estimate read 8 to 15 dB at tt.
      - serious
@@ -31,7 +31,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - At ss_cold constant gm pushes the pair toward weak inversion and the IIP3 falls under -8 dBm.
      - serious
      - Gm devices near 15 /V at tt with gm RE of 1.5.
-     - conv prints gm_over_id at every corner. The model bench will print iip3_dbm and the fitted gm/I (pending as ``model``).
+     - conv prints gm_over_id at every corner. The model bench prints iip3_dbm and the fitted gm/I at every corner, with the iip3 row.
    * - R5
      - The ramp's displacement current starts a beta multiplier without its start-up, so both bias rows could pass with the start-up removed.
      - serious
@@ -51,7 +51,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - The model's buffer pole was taken as 1 kohm x 2 pF, near 80 MHz, where the real pole is near 0.7 GHz.
      - minor
      - The model takes the buffer's gain and phase at 10.7 MHz from an ac run of ``if_buffer`` with its load.
-     - The model_gain row (pending as ``model``).
+     - The model_gain row at every corner. The model bench prints the buffer's gain and phase in its log.
    * - R9
      - Follower and sink flicker at L = 0.15 um reaches the IF directly.
      - minor
@@ -61,12 +61,12 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - A fifth-order odd fit over +/-0.6 V of a tanh pair with v0 = 74 mV (ss_cold, RE shorted) reads -7.9 dBm where the pair has -18.6 dBm. A cubic fit cannot read below -4.1 dBm. A seventh-order fit reads -10.3 dBm. The figure follows the fit, not the pair. We reproduced these three numbers with a least-squares fit in numpy.
      - serious
      - The model fits IIP3 only over the range that the two tones use (about +/-50 mV) with a stated order and a residual limit, and is tested on a tanh pair of known IIP3.
-     - Pending as ``model`` with this rule. Not simulated on the pair yet.
+     - The model bench fits an odd fifth-order polynomial over 1.1 times the peak gate voltage of its two -34 dBm tones (about +/-53 mV) and stops when the rms misfit exceeds 2 % of full scale. tests/test_model_fit.py recovers a tanh pair's IIP3 within 0.2 dB and reads a kink inside the range as a lower IIP3.
    * - S2
      - At ss_hot the Gm drain has 0.15 V of margin while a -20 dBm tone moves each load node by about 0.25 V, so the pair compresses near -20 dBm. A sweep with fixed drains and a linear load cannot show it.
      - serious
      - The Gm sweep for the model runs with the quad and RL connected and the LO gates held in one switched state, at each corner, and the model fits the differential load current of that sweep.
-     - The model's sweep is pending as ``model`` with this rule. On the circuit side the stack was restored (B1 to B3), and the compression bench now runs conv at -40 and -18 dBm at every corner. Before that, a scratch copy of conv at -20 dBm on the first cut read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB.
+     - The model bench's sweep (quad and RL connected, lo_gate_p held at vdd) at every corner. On the circuit side the stack was restored (B1 to B3), and the compression bench now runs conv at -40 and -18 dBm at every corner. Before that, a scratch copy of conv at -20 dBm on the first cut read 4.53 dB at tt against 4.71 dB at -40 dBm, and -1.82 dB at ss_hot against -1.56 dB.
    * - B1
      - At ss_hot the Gm drain sits one quad Vgs, with body effect, under the LO high level. A W 20 um quad at the planned 0.66 mA leaves the Gm device only 0.03 to 0.09 V above Vdsat before the tone and the crossings.
      - serious
@@ -92,3 +92,8 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - minor
      - The nf bench prints F referred to Gc and F referred to the transient gain, and nf_dsb_db is the larger.
      - Estimator unit tests (a lower and a higher transient gain, the factor at half the gain, garbled gains that must fail). nf prints nf_gc_db and nf_tran_db at every corner.
+   * - M1
+     - The model's IIP3 at tt read 4.4 dB above a two-tone transient of the whole mixer (+1.0 against -3.4 dBm). A DC sweep and an IF-only buffer miss the quad source node's term at the RF, and the followers bend while they drive the 857 MHz sum product into the 2 pF load.
+     - minor
+     - CF, 1 pF across the load nodes, moved the transistor figure to -1.3 dBm for 0.02 to 0.12 dB of gain. The model keeps the DC law and reads 2.3 dB high at tt, as the datasheet says.
+     - The two_tone bench at tt outside CI (doc/two_tone.md), beside the model bench's iip3_dbm. The runs that split the terms are in doc/failures/model-iip3-gap.md.

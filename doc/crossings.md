@@ -6,7 +6,7 @@ The four locked corners leave out three crossings of the specification's ranges.
 make crossings
 ```
 
-which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run at commit f02f8d7, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing. An earlier run at e0c9f73 took the core as schematics, because bench/crossings.toml lacked the layout keys (doc/failures/crossings-schematic-core.md), and read gain 0.05 to 0.11 dB higher.
+which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, lo_start, lo_loop and conv (conv covers rf_input, gm_pair, quad and if_buffer together). The figures below come from that run on the circuits of commit f02f8d7, with the drawn core extracted (gm_pair and quad) and the other cells as schematics. Every bench ran to the end at every crossing. The 1 pF across the load nodes (CF in `if_buffer`) came later and lowers the gain by 0.02 to 0.12 dB at the locked corners, so the crossings were not run again for it. An earlier run at e0c9f73 took the core as schematics, because bench/crossings.toml lacked the layout keys (doc/failures/crossings-schematic-core.md), and read gain 0.05 to 0.11 dB higher.
 
 | Crossing | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|

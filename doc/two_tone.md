@@ -2,7 +2,7 @@
 
 The specification judges IIP3 on the real-number model. Beside it we keep one figure from the transistors: a two-tone transient of the whole mixer at tt, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout and the other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) as schematic netlists. It is too long for CI, so it runs by hand and its result is kept here.
 
-At tt the mixer's IIP3 is -3.4 dBm available from 200 ohm, 4.6 dB better than the specification's -8 dBm.
+At tt the mixer's IIP3 is -1.3 dBm available from 200 ohm, 6.7 dB better than the specification's -8 dBm. Before the 1 pF across the load nodes (CF in `if_buffer`) it was -3.4 dBm.
 
 ## Bench
 
@@ -71,11 +71,26 @@ The figures below come from one `make two_tone` at commit 65effc2 on a machine w
 
 IM3 moves 3.02 dB for each dB of tone level between the two runs, so both levels are in the third-order region, and the two intercepts agree within 0.1 dB.
 
+### With CF across the load nodes
+
+The two levels were run again at commit ed8d268, one after the other, with the same commands as `make two_tone`:
+
+| Figure | -30 dBm per tone | -36 dBm per tone | Netlist |
+|---|---|---|---|
+| Gain of each tone, source EMF to IF (dB) | 7.42 | 7.44 | core extracted |
+| IF tone at 10.6 / 10.8 MHz (dBV peak) | -20.54 / -20.54 | -26.52 / -26.52 | core extracted |
+| IM3 at 10.4 / 11.0 MHz (dBV peak) | -78.06 / -77.83 | -96.84 / -95.78 | core extracted |
+| Floor at 9.4 and 12.0 MHz, the larger (dBV peak) | -111.42 | -116.54 | core extracted |
+| IM3 above the floor (dB) | 33.6 | 20.8 | core extracted |
+| IIP3 (dBm, available from 200 ohm) | -1.36 | -1.30 | core extracted |
+
+IM3 moves 2.99 dB for each dB of tone level. doc/failures/model-iip3-gap.md says why CF helps and why the model still reads higher.
+
 ## What it means
 
-The whole mixer on transistors, at tt with the core extracted, has an IIP3 of -3.4 dBm available from 200 ohm. This is a design figure and not a sign-off row: the specification's -8 dBm is judged on the model at every corner, and this bench runs at tt alone. It is the figure that the model's IIP3 can be held against at tt.
+The whole mixer on transistors, at tt with the core extracted, has an IIP3 of -1.3 dBm available from 200 ohm (-3.4 dBm before CF). This is a design figure and not a sign-off row: the specification's -8 dBm is judged on the model at every corner, and this bench runs at tt alone. It is the figure that the model's IIP3 can be held against at tt.
 
-It agrees with the compression bench. A pure third-order law with an intercept at -3.4 dBm compresses a single -18 dBm tone by 0.31 dB, against 0.29 dB measured there at tt.
+It agrees with the compression bench. A pure third-order law with an intercept at -3.4 dBm compresses a single -18 dBm tone by 0.31 dB, against 0.29 dB measured there at tt before CF. With CF an intercept at -1.3 dBm gives 0.19 dB, and the compression bench reads 0.19 dB.
 
 The fifth-order products reach the floor at both levels, so `im5_dbv` says only that IM5 is below about -110 dBV at -30 dBm. At -36 dBm the floor sits 24 dB under IM3, which can move IM3 by up to 0.6 dB in the worst phase. That is why IM3 at 10.4 and 11.0 MHz differ by 0.7 dB there against 0.15 dB at -30 dBm, and why we quote the intercept at -30 dBm.
 
