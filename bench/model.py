@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -282,7 +283,7 @@ def run_transient(folder, sources):
 
 def run_model(folder, parameters):
     for tool in ("iverilog", "vvp"):
-        if subprocess.run(["which", tool], capture_output=True).returncode != 0:
+        if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     overrides = [f"-Pdoubal_tb.{name}={value:.10g}" for name, value in parameters.items()]
     (folder / "model.params").write_text("\n".join(overrides) + "\n")
