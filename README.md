@@ -91,7 +91,7 @@ python3 -m pip install -r requirements.txt && make model && make bench BENCH=mod
 make check
 ```
 
-The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws the core with Magic, fits the model at tt from block runs with the core extracted, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 8 minutes). `make bench BENCH=conv CORNER=tt` runs the gain bench alone. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took 17 min 10 s (126 CPU minutes), most of it in the conv, compression and nf transients on the extracted core and the 30 offset and 30 LO mismatch samples. The extracted core has one transistor a finger, which makes a whole-mixer transient about three times slower than on the schematics.
+The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws the core with Magic, fits the model at tt from block runs with the core extracted, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 8 minutes). `make bench BENCH=conv CORNER=tt` runs the gain bench alone. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. On a clean clone of commit afcf31e with 8 cores and an empty HOME, `.ci/run` took 44 min 57 s (214 CPU minutes), while a second whole signoff run shared the machine. That is over the 30 minutes that CI aims at. Most of it goes to the whole-mixer transients on the extracted core (conv, compression, nf and the model bench at four corners, and the model bench again at four corners under the planted RE short) and to the 30 offset and 30 LO mismatch samples. The extracted core has one transistor a finger, which makes a whole-mixer transient about three times slower than on the schematics.
 
 ## Layout of the repository
 
