@@ -12,8 +12,9 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
+EXTRACTED := build/layout/quad.spice build/layout/gm_pair.spice
 
-.PHONY: all netlist layout picture test model bench signoff pending check crossings two_tone plots clean
+.PHONY: all netlist layout picture test model bench signoff pending check crossings lo_range two_tone plots clean
 
 all: netlist layout
 
@@ -29,7 +30,7 @@ build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	@grep -q "^\.subckt $* " $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@grep -q "^\.ends" $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 # Magic exits 0 after a Tcl error in its script, so the log and the files are checked
 $(LAYOUTS) &: layout/core.tcl
@@ -38,6 +39,16 @@ $(LAYOUTS) &: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || true
 	@! grep -n "^Error" build/layout/magic.log || { echo "layout/core.tcl stopped on an error"; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
+
+# The project's own extraction: Magic's flat netlist, one device a finger, merged back to the schematic's devices
+$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl layout/merge_fingers.py build/quad.spice build/gm_pair.spice
+	@rm -f $(EXTRACTED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 || true
+	@! grep -n "^Error" build/layout/extract.log || { echo "layout/extract.tcl stopped on an error"; exit 1; }
+	@for cell in quad gm_pair; do \
+	  test -s build/layout/$${cell}_fingers.spice || { echo "magic extracted no $$cell"; tail -20 build/layout/extract.log; exit 1; }; \
+	  $(PYTHON) layout/merge_fingers.py build/layout/$${cell}_fingers.spice build/$$cell.spice $$cell build/layout/$$cell.spice || exit 1; \
+	done
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/gm_pair.gds doc/core_layout.png
@@ -54,8 +65,17 @@ model:
 bench: netlist layout
 	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
 
+# Each configuration's run is timed, with the CPU of every process under it (user and system)
 signoff: netlist layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/cpu
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "%e %U %S" -o build/cpu/$$name.time signoff run $$config || exit 1; \
+	done
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  awk -v name=$$name '{ printf "cpu %s: %.1f CPU minutes, %.1f minutes wall\n", name, ($$2 + $$3) / 60, $$1 / 60 }' build/cpu/$$name.time; \
+	done
 
 pending:
 	@echo "signoff/pending (open items):"
@@ -73,24 +93,50 @@ crossings: netlist layout
 	  head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
-# Two-tone intercept of the whole mixer at tt with the core extracted, outside CI.
+# LO level at -10 and 0 dBm on the locked corners, outside CI.
+# The peak EMF of P available from 100 ohm differential is sqrt(8 x 100 ohm x P).
+LO_RANGE_BENCHES := lo_start conv
+LO_RANGE_CORNERS := tt ss_cold ss_hot ff_hot
+LO_RANGE_LEVELS := -10dbm 0dbm
+LO_EMF.-10dbm := 0.2828
+LO_EMF.0dbm := 0.8944
+LO_RANGE_LOGS := $(foreach bench,$(LO_RANGE_BENCHES),$(foreach corner,$(LO_RANGE_CORNERS),$(foreach level,$(LO_RANGE_LEVELS),build/lo_range/$(bench).$(corner).$(level).log)))
+
+# signoff judges each row at every corner given by --corner, power at ff_hot
+# included, so its exit code is not used. A run fails when it prints no figures.
+lo_range: netlist layout
+	@mkdir -p build/lo_range
+	@rm -f $(LO_RANGE_LOGS)
+	@$(MAKE) --no-print-directory -j 3 $(LO_RANGE_LOGS)
+	@status=0; for log in $(LO_RANGE_LOGS); do \
+	  head -n 1 $$log; \
+	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
+	done; exit $$status
+
+$(LO_RANGE_LOGS): build/lo_range/%.log:
+	@signoff sim signoff/doubal.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --at lo_emf=$(LO_EMF.$(word 3,$(subst ., ,$*))) --out build/lo_range/$* >$@ 2>&1 || true
+
+# Two-tone intercept of the whole mixer with the core extracted, outside CI.
 # The two levels run side by side, one ngspice each.
+TWO_TONE_CORNER ?= tt
 TWO_TONE_LEVELS := -30 -36
+TWO_TONE_DIR := build/two_tone/$(TWO_TONE_CORNER)
 
 two_tone: netlist layout
-	@mkdir -p build/two_tone
+	@mkdir -p $(TWO_TONE_DIR)
 	@pids=""; for level in $(TWO_TONE_LEVELS); do \
-	  signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=$$level --out build/two_tone/level$$level \
-	    >build/two_tone/level$$level.log 2>&1 & pids="$$pids $$!"; \
+	  signoff sim bench/two_tone.toml two_tone --corner $(TWO_TONE_CORNER) --at tone_dbm=$$level --out $(TWO_TONE_DIR)/level$$level \
+	    >$(TWO_TONE_DIR)/level$$level.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for level in $(TWO_TONE_LEVELS); do \
-	  head -n 1 build/two_tone/level$$level.log; \
-	  grep -q "iip3_dbm=" build/two_tone/level$$level.log || { echo "no intercept at $$level dBm"; status=1; }; \
+	  head -n 1 $(TWO_TONE_DIR)/level$$level.log; \
+	  grep -q "iip3_dbm=" $(TWO_TONE_DIR)/level$$level.log || { echo "no intercept at $$level dBm"; status=1; }; \
 	done; exit $$status
-	@awk -F'[=,]' 'BEGIN { n = 0 } /^two_tone tt/ { for (i = 1; i < NF; i++) { if ($$i ~ /^ *tone_dbm$$/) tone[n] = $$(i + 1); if ($$i ~ /^ *im3_dbv$$/) im3[n] = $$(i + 1) } n++ } \
+	@awk -F'[=,]' 'BEGIN { n = 0 } /^two_tone $(TWO_TONE_CORNER)/ { for (i = 1; i < NF; i++) { if ($$i ~ /^ *tone_dbm$$/) tone[n] = $$(i + 1); if ($$i ~ /^ *im3_dbv$$/) im3[n] = $$(i + 1) } n++ } \
 	  END { printf "im3_slope_db_per_db = %.2f\n", (im3[0] - im3[1]) / (tone[0] - tone[1]) }' \
-	  $(patsubst %,build/two_tone/level%.log,$(TWO_TONE_LEVELS))
+	  $(patsubst %,$(TWO_TONE_DIR)/level%.log,$(TWO_TONE_LEVELS))
 
 # Datasheet plots from the last whole run of signoff/doubal.toml
 plots:

@@ -1,10 +1,13 @@
-* conv: conversion gain and power of the whole mixer
+* conv: conversion gain and power of the whole mixer, and its compression at -18 dBm
 
 .include spice/doubal.spice
 .include bench/core_probes.spice
 
-* -40 dBm available from 200 ohm differential is 12.65 mV peak EMF; -5 dBm from 100 ohm is 0.503 V
+* -40 dBm available from 200 ohm differential is 12.65 mV peak EMF, -18 dBm is 159.2 mV;
+* -5 dBm from 100 ohm is 0.503 V
 .param rf_emf = 12.649m
+.param rf_large = 159.24m
+.csparam rf_large = {rf_large}
 .param lo_emf = 0.503
 .param f_rf = 433.92e6
 .param f_lo = 423.22e6
@@ -87,5 +90,39 @@ if headroom_n < sink_headroom_v
   let sink_headroom_v = headroom_n
 end
 echo "sink_headroom_v = $&sink_headroom_v"
+
+* the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain is kept as a variable
+set gain_small = "$&gain_db"
+let half_large = rf_large/2
+alter @vrf_p[sin] = [ 0 $&half_large 433.92e6 ]
+alter @vrf_n[sin] = [ 0 -$&half_large 433.92e6 ]
+tran 10p 1.5738u 1.2u
+linearize
+let t_window = time - time[0]
+let omega_if = 2*pi*10.7e6
+let v_if = v(if_p) - v(if_n)
+let in_phase = 2*mean(v_if*cos(omega_if*t_window))
+let quadrature = 2*mean(v_if*sin(omega_if*t_window))
+let rf_large_emf = 2*@vrf_p[sin][1]
+let gain_large_db = 20*log10(sqrt(in_phase^2 + quadrature^2)/rf_large_emf)
+let compression_db = $gain_small - gain_large_db
+echo "gain_large_db = $&gain_large_db"
+echo "compression_db = $&compression_db"
+
+let gm_drain_margin_large_v = vecmin(v(xdut.gm_p) - v(xdut.xgm.src_p) - @m.xprobe_gm_p.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_n = vecmin(v(xdut.gm_n) - v(xdut.xgm.src_n) - @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat])
+if margin_n < gm_drain_margin_large_v
+  let gm_drain_margin_large_v = margin_n
+end
+echo "gm_drain_margin_large_v = $&gm_drain_margin_large_v"
+
+let switched = abs(v(xdut.lo_gate_p) - v(xdut.lo_gate_n)) gt 0.9*mean(v(vdd))
+let quad_p = vecmin(@m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
+let quad_n = vecmin(@m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] + @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id] + (1 - switched))
+let quad_least_large_ma = 1000*quad_p
+if quad_n < quad_p
+  let quad_least_large_ma = 1000*quad_n
+end
+echo "quad_least_large_ma = $&quad_least_large_ma"
 .endc
 .end

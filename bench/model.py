@@ -322,8 +322,15 @@ def report(folder, log):
         log.write(f"{time.monotonic() - start:6.1f} s  {text}\n")
         log.flush()
 
+    # stderr reaches the user as each run starts, where stdout holds only the figures
+    def starting(run):
+        line = f"model: {time.monotonic() - start:6.1f} s  starting {run}"
+        print(line, file=sys.stderr, flush=True)
+        note(f"starting {run}")
+
     sources = gm_sources(os.environ["SIGNOFF_NETLIST"])
     note(f"Gm device sources on {sources[0]} and {sources[1]}")
+    starting("the block runs (operating point, input and load ac runs, Gm sweeps) in one ngspice session")
     plots = run_blocks(folder, sources)
     op = operating_point(plots["op"], sources[0])
     gate, rf_geff, rf_mix = input_network(plots["rf"])
@@ -345,6 +352,7 @@ def report(folder, log):
     note(f"load {resistance:.2f} ohm a side, pole {pole / 1e6:.1f} MHz; buffer {abs(buffer):.4f} at "
          f"{math.degrees(np.angle(buffer)):.2f} deg")
 
+    starting(f"the whole-mixer transient ({1e6 * (SETTLE + IF_PERIODS / F_IF):.2f} us at {1e12 * STEP:.0f} ps)")
     gain_tran_db, duty, edge = run_transient(folder, sources)
     note(f"transistor gain {gain_tran_db:.3f} dB; quad steering duty {duty:.4f}, edge {1e12 * edge:.1f} ps")
 
@@ -355,6 +363,7 @@ def report(folder, log):
         "BUF_GAIN": abs(buffer), "BUF_PHASE_DEG": math.degrees(np.angle(buffer)),
         "GAIN_DBM": GAIN_DBM, "TWO_TONE_DBM": TWO_TONE_DBM, "SWEEP": 1, "STEP": MODEL_STEP,
     }
+    starting("the model in Icarus (one tone for gain, two tones for IIP3)")
     model = run_model(folder, parameters)
     note(f"model gain {model['gain_db']:.3f} dB, IIP3 {model['iip3_dbm']:.3f} dBm")
 

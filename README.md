@@ -101,7 +101,7 @@ The first line runs the model's self-checking testbench at its default parameter
 | spice/ | `doubal.spice`, the hand-written top level |
 | bench/ | ngspice testbenches, the noise figure and model benches with their estimator and fits, and the configurations of the runs outside CI |
 | model/ | the real-number SystemVerilog model and its self-checking testbench |
-| layout/ | the Magic script that draws the quad and the Gm pair, and the script for their picture |
+| layout/ | the Magic script that draws the quad and the Gm pair, the project's own extraction of the two (a flat Magic extraction and the script that merges its fingers), and the script for their picture |
 | signoff/ | the sign-off configurations (the whole mixer, and each drawn cell), the locked limits and the pending list |
 | tests/ | unit tests, our own inputs in tests/cases/, patches of planted faults in tests/faults/ |
 | doc/ | datasheet and its plots (with their script), design review, noise estimate method, core layout and its picture, crossings, two-tone record, and notes on design failures |

@@ -1,8 +1,8 @@
 # Two-tone intercept on transistors
 
-The specification judges IIP3 on the real-number model. Beside it we keep one figure from the transistors: a two-tone transient of the whole mixer at tt, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout and the other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) as schematic netlists. It is too long for CI, so it runs by hand and its result is kept here.
+The specification judges IIP3 on the real-number model. Beside it we keep a figure from the transistors: a two-tone transient of the whole mixer at tt, and once at ss_cold, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout and the other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) as schematic netlists. It is too long for CI, so it runs by hand and its result is kept here.
 
-At tt the mixer's IIP3 is -1.3 dBm available from 200 ohm, 6.7 dB better than the specification's -8 dBm. Before the 1 pF across the load nodes (CF in `if_buffer`) it was -3.4 dBm.
+At tt the mixer's IIP3 is -1.3 dBm available from 200 ohm, 6.7 dB better than the specification's -8 dBm. Before the 1 pF across the load nodes (CF in `if_buffer`) it was -3.4 dBm. At ss_cold it is -3.4 dBm, 2.3 dB under the model there.
 
 ## Bench
 
@@ -49,11 +49,11 @@ make two_tone
 builds the leaf netlists and the core layout, then runs both levels side by side, one ngspice each, as
 
 ```
-signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-30 --out build/two_tone/level-30
-signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-36 --out build/two_tone/level-36
+signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-30 --out build/two_tone/tt/level-30
+signoff sim bench/two_tone.toml two_tone --corner tt --at tone_dbm=-36 --out build/two_tone/tt/level-36
 ```
 
-It prints the summary line of each run and the slope of `im3_dbv` against `tone_dbm`, and fails when a run fails or prints no intercept. `bench/two_tone.toml` holds the locked tt corner (tt, 1.8 V, 27 C) and the same cells and layout keys as the sign-off configuration of the whole mixer.
+It prints the summary line of each run and the slope of `im3_dbv` against `tone_dbm`, and fails when a run fails or prints no intercept. `bench/two_tone.toml` holds two of the locked corners, tt (1.8 V, 27 C) and ss_cold (ss, 1.71 V, -40 C, resistors and caps high), and the same cells and layout keys as the sign-off configuration of the whole mixer. The corner is chosen with `TWO_TONE_CORNER`, which is tt by default, and the runs go to `build/two_tone/` under the corner's name.
 
 ## Results
 
@@ -86,12 +86,36 @@ The two levels were run again at commit ed8d268, one after the other, with the s
 
 IM3 moves 2.99 dB for each dB of tone level. doc/failures/model-iip3-gap.md says why CF helps and why the model still reads higher.
 
+### At ss_cold
+
+We ran the bench once at ss_cold (ss, 1.71 V, -40 C, resistors and caps high) with
+
+```
+make two_tone TWO_TONE_CORNER=ss_cold
+```
+
+at commit daa2d8a. The work tree held uncommitted changes to another bench and the changes for this corner to the Makefile and `bench/two_tone.toml`, none of them to `bench/two_tone.sp`. As at tt, the figures come from the whole mixer with the drawn core (`gm_pair` and `quad`) extracted by signoff and the other cells as schematic netlists. The two levels ran side by side in 13 min 42 s of wall time (27 min 24 s of CPU time), while other jobs shared the machine for the first few minutes.
+
+| Figure | -30 dBm per tone | -36 dBm per tone | Netlist |
+|---|---|---|---|
+| Gain of each tone, source EMF to IF (dB) | 7.17 | 7.21 | core extracted |
+| IF tone at 10.6 / 10.8 MHz (dBV peak) | -20.79 / -20.79 | -26.75 / -26.75 | core extracted |
+| IM3 at 10.4 / 11.0 MHz (dBV peak) | -74.28 / -74.04 | -93.26 / -92.15 | core extracted |
+| IM5, the larger (dBV peak) | -105.50 | -111.62 | core extracted |
+| Floor at 9.4 and 12.0 MHz, the larger (dBV peak) | -106.45 | -112.00 | core extracted |
+| IM3 above the floor (dB) | 32.4 | 19.9 | core extracted |
+| IIP3 (dBm, available from 200 ohm) | -3.38 | -3.30 | core extracted |
+
+IM3 moves 3.02 dB for each dB of tone level, and the two intercepts agree within 0.1 dB. The floor is about 5 dB higher than at tt with CF, and we have not looked into why. At -36 dBm it stands only 20 dB under IM3, which can move IM3 by up to 0.8 dB, and the two IM3 products there differ by 1.1 dB. We therefore quote the intercept at -30 dBm. It is -3.4 dBm, 2.0 dB below tt and 4.6 dB above the specification's -8 dBm. IM5 at -30 dBm is within 1 dB of the floor, so it is not resolved.
+
+The model reads an IIP3 of -1.09 dBm at ss_cold in the sign-off run at commit ed8d268 that the datasheet quotes. It is 2.3 dB more optimistic than the transistors, about the same gap as at tt (0.99 against -1.36 dBm), and both fall by about 2 dB from tt to ss_cold. The compression bench agrees again: a pure third-order law with an intercept at -3.4 dBm compresses a single -18 dBm tone by 0.31 dB, and the compression bench reads 0.31 dB at ss_cold.
+
 ## What it means
 
-The whole mixer on transistors, at tt with the core extracted, has an IIP3 of -1.3 dBm available from 200 ohm (-3.4 dBm before CF). This is a design figure and not a sign-off row: the specification's -8 dBm is judged on the model at every corner, and this bench runs at tt alone. It is the figure that the model's IIP3 can be held against at tt.
+The whole mixer on transistors, at tt with the core extracted, has an IIP3 of -1.3 dBm available from 200 ohm (-3.4 dBm before CF). This is a design figure and not a sign-off row: the specification's -8 dBm is judged on the model at every corner, and this bench has run at tt and ss_cold only. It is the figure that the model's IIP3 can be held against at those two corners. At ss_cold the intercept is -3.4 dBm, and the model is 2.3 dB optimistic there, as at tt.
 
 It agrees with the compression bench. A pure third-order law with an intercept at -3.4 dBm compresses a single -18 dBm tone by 0.31 dB, against 0.29 dB measured there at tt before CF. With CF an intercept at -1.3 dBm gives 0.19 dB, and the compression bench reads 0.19 dB.
 
 The fifth-order products reach the floor at both levels, so `im5_dbv` says only that IM5 is below about -110 dBV at -30 dBm. At -36 dBm the floor sits 24 dB under IM3, which can move IM3 by up to 0.6 dB in the worst phase. That is why IM3 at 10.4 and 11.0 MHz differ by 0.7 dB there against 0.15 dB at -30 dBm, and why we quote the intercept at -30 dBm.
 
-Not run: the other corners, the crossings and mismatch. The same bench with `--schematic` does not run on this configuration, because signoff then copies the follower's netlist without its include of the kit's RF pw2dn junction model, and ngspice stops on an unknown subcircuit. The schematic figures above come from a scratch configuration that lists no layout, so that signoff includes each netlist as it is.
+Not run: ss_hot, ff_hot, the crossings and mismatch. The same bench with `--schematic` does not run on this configuration, because signoff then copies the follower's netlist without its include of the kit's RF pw2dn junction model, and ngspice stops on an unknown subcircuit. The schematic figures above come from a scratch configuration that lists no layout, so that signoff includes each netlist as it is.
