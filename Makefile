@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
 EXTRACTED := build/layout/quad.spice build/layout/gm_pair.spice
 
-.PHONY: all netlist layout picture test model bench signoff pending check crossings lo_range two_tone plots clean
+.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range two_tone plots clean
 
 all: netlist layout
 
@@ -92,6 +92,15 @@ crossings: netlist layout
 	    >build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	  head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# conv and nf at tt on signoff's own extraction of the core, one device a finger, outside CI
+extraction_check: netlist layout
+	@mkdir -p build/extraction_check
+	@status=0; for bench in conv nf; do \
+	  signoff sim bench/extraction.toml $$bench --corner tt --out build/extraction_check/$$bench \
+	    >build/extraction_check/$$bench.log 2>&1 || status=1; \
+	  head -n 1 build/extraction_check/$$bench.log; \
+	done; exit $$status
 
 # LO level at -10 and 0 dBm on the locked corners, outside CI.
 # The peak EMF of P available from 100 ohm differential is sqrt(8 x 100 ohm x P).
