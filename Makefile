@@ -111,8 +111,8 @@ LO_EMF.-10dbm := 0.2828
 LO_EMF.0dbm := 0.8944
 LO_RANGE_LOGS := $(foreach bench,$(LO_RANGE_BENCHES),$(foreach corner,$(LO_RANGE_CORNERS),$(foreach level,$(LO_RANGE_LEVELS),build/lo_range/$(bench).$(corner).$(level).log)))
 
-# signoff judges each row at every corner given by --corner, power at ff_hot
-# included, so its exit code is not used. A run fails when it prints no figures.
+# signoff judges each row at every corner given by --corner, the tt-only power
+# row included, so its exit code is not used. A run fails when it prints no figures.
 lo_range: netlist layout
 	@mkdir -p build/lo_range
 	@rm -f $(LO_RANGE_LOGS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,8 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - minor
      - CF, 1 pF across the load nodes, moved the transistor figure to -1.3 dBm for 0.02 to 0.12 dB of gain. The model keeps the DC law and reads 2.3 dB high at tt, as the datasheet says.
      - The two_tone bench at tt outside CI (doc/two_tone.md), beside the model bench's iip3_dbm. The runs that split the terms are in doc/failures/model-iip3-gap.md.
+   * - D1
+     - CI of the release took about 330 CPU minutes (54 minutes on 8 cores), so a 2-core machine could not finish it in CI's 120 minutes. signoff's extraction writes one transistor a finger (120 for ``gm_pair`` against 9 in its schematic), which made every whole-mixer transient several times slower, compression ran two more transients beside conv, and lo_start ran 4 us for a 2 us limit, 34 times.
+     - serious
+     - The project's own extraction merges the fingers back into the schematic's devices (layout/merge_fingers.py), and signoff holds it to the schematic and to Magic's capacitance. conv runs the -18 dBm level itself and prints compression_db, so the compression bench is gone. lo_start ends 100 LO periods after its 2 us limit. ``.ci/run`` prints its wall time, its CPU minutes and those of each configuration.
+     - CPU_LINE. doc/core_extraction.md compares conv and nf at tt on both extractions.

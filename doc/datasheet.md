@@ -42,8 +42,10 @@ Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz 
 | Temperature | -40 | 27 | 85 | C |
 | RF frequency | | 433.92 | | MHz |
 | LO frequency (low side) | | 423.22 | | MHz |
-| LO level, available from 100 ohm differential | | -5 | | dBm |
+| LO level, available from 100 ohm differential | -10 | -5 | 0 | dBm |
 | IF load, differential | | 1 kohm in parallel with 2 pF | | |
+
+The LO range is the one over which every row that was run holds at the four locked corners. It comes from the LO range run (doc/lo_range.md), which ran lo_start and conv once at -10 and at 0 dBm at each corner on the circuits of commit b2cee83, with the drawn core extracted and the other cells as schematic netlists. Gain, power at tt, LO settling, the Gm drain margin, compression and the 0.75 vdd crossing target all hold at both ends, and the crossing is least at -10 dBm (0.775 vdd at ss_cold). The noise figure, offset and model were not run at these levels, so their figures are given at -5 dBm only.
 
 ## Electrical characteristics
 
