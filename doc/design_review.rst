@@ -101,4 +101,4 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - CI of the release took about 330 CPU minutes (54 minutes on 8 cores), so a 2-core machine could not finish it in CI's 120 minutes. signoff's extraction writes one transistor a finger (120 for ``gm_pair`` against 9 in its schematic), which made every whole-mixer transient several times slower, compression ran two more transients beside conv, and lo_start ran 4 us for a 2 us limit, 34 times.
      - serious
      - The project's own extraction merges the fingers back into the schematic's devices (layout/merge_fingers.py), and signoff holds it to the schematic and to Magic's capacitance. conv runs the -18 dBm level itself and prints compression_db, so the compression bench is gone. lo_start ends 100 LO periods after its 2 us limit. ``.ci/run`` prints its wall time, its CPU minutes and those of each configuration.
-     - CPU_LINE. doc/core_extraction.md compares conv and nf at tt on both extractions.
+     - ``.ci/run`` on a clean clone of de8241c printed 60.0 CPU minutes in all (10.8 minutes on 8 cores), 58.4 of them for signoff/doubal.toml with its faults and 0.4 for the two cells' configurations, against the plan's lines of 90 and 10. The README keeps the table. doc/core_extraction.md compares conv and nf at tt on both extractions (0.001 and 0.011 dB apart).

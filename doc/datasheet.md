@@ -49,7 +49,7 @@ The LO range is the one over which every row that was run holds at the four lock
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and caps high), ss_hot (ss, 1.71 V, 85 C, resistors low, caps high) and ff_hot (ff, 1.89 V, 85 C, resistors and caps low). Typ is tt. Unless the Source column says otherwise, every figure comes from one `signoff run signoff/doubal.toml` at commit ed8d268, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout (Magic, capacitance only) and the other cells as schematic netlists with junction areas and estimated wire loads. Each row gives the bench that printed it.
+Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and caps high), ss_hot (ss, 1.71 V, 85 C, resistors low, caps high) and ff_hot (ff, 1.89 V, 85 C, resistors and caps low). Typ is tt. Unless the Source column says otherwise, every figure comes from one `signoff run signoff/doubal.toml` at commit ed8d268, with the drawn core (`gm_pair` and `quad`) simulated from its extracted layout (Magic, capacitance only) and the other cells as schematic netlists with junction areas and estimated wire loads. Each row gives the bench that printed it. At that commit the -18 dBm figures came from a bench of their own, compression, whose two levels conv now runs in one deck on the merged extraction of the core (doc/core_extraction.md). The `.ci/run` at de8241c reads gain, noise, IIP3 and compression within 0.1 dB of this table, power within 0.03 mW, the Gm drain margin within 0.001 V and the offset sigma 0.24 mV higher, and the README gives its figures.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
