@@ -1,11 +1,5 @@
 """Merge the fingers of a flat Magic extraction back into the schematic's devices.
 
-Magic writes one transistor a finger, which makes a whole-mixer transient about three times
-slower than the schematic. This joins parallel fingers into one device of the summed W with
-nf set to the finger count, sums the junction area and perimeter of each net, drops dummies
-whose terminals all sit on one net, and names the inner nets and the devices as the schematic
-does. The wiring capacitance is kept as Magic found it.
-
     python3 layout/merge_fingers.py FINGERS.spice SCHEMATIC.spice CELL OUT.spice
 """
 
