@@ -101,6 +101,8 @@ On a clean clone of commit de8241c with 8 cores and an empty HOME, `.ci/run` pri
 | signoff/gm_pair.toml and signoff/quad.toml | 0.4 | 0.2 | 10 |
 | the whole of `.ci/run` (build, unit tests, model testbench included) | 60.0 | 10.8 | 105 without the I/Q variant |
 
+Two later runs on clean clones of 3d0dad5 and 5837abf, which change only documents and a docstring, printed 57.3 and 66.3 CPU minutes for signoff/doubal.toml and 58.8 and 68.2 in all, so the CPU minutes of one circuit vary by about 15 % from run to run on this machine.
+
 Most of doubal's minutes go to transients of the whole mixer and of the LO path. Single runs at tt on the same netlists took these CPU times: lo_start 29 s (34 runs, the four corners and 30 mismatch samples, about 16 minutes), the model bench 180 s (of which 105 s is the model in Icarus and 72 s the whole-mixer transient, at four corners and again at four under the RE short, about 24 minutes), conv 125 s for its two RF levels (about 8 minutes), offset 10 s a sample (about 5 minutes) and nf 32 s. The largest single cost is lo_start with its mismatch samples, and the RE-short fault (about 12 minutes) comes second.
 
 ## Layout of the repository
