@@ -11,10 +11,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/quad.gds build/layout/gm_pair.gds
-EXTRACTED := build/layout/quad.spice build/layout/gm_pair.spice
+DRAWN := quad gm_pair
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+EXTRACTED := $(patsubst %,build/layout/%.spice,$(DRAWN))
 
-.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range two_tone plots clean
+.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range two_tone nf_grid noise_bands plots clean
 
 all: netlist layout
 
@@ -32,23 +33,22 @@ build/%.spice: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 
 layout: $(LAYOUTS) $(EXTRACTED)
 
-# Magic exits 0 after a Tcl error in its script, so the log and the files are checked
-$(LAYOUTS) &: layout/core.tcl
+# Magic exits 0 after a Tcl error in its script, so the log and the file are checked
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	@rm -f $(LAYOUTS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || true
-	@! grep -n "^Error" build/layout/magic.log || { echo "layout/core.tcl stopped on an error"; exit 1; }
-	@for gds in $(LAYOUTS); do test -s $$gds || { echo "magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.magic.log 2>&1 || true
+	@! grep -n "^Error" build/layout/$*.magic.log || { echo "layout/$*.tcl stopped on an error"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
 # The project's own extraction: Magic's flat netlist, one device a finger, merged back to the schematic's devices
-$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl layout/merge_fingers.py build/quad.spice build/gm_pair.spice
-	@rm -f $(EXTRACTED)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 || true
-	@! grep -n "^Error" build/layout/extract.log || { echo "layout/extract.tcl stopped on an error"; exit 1; }
-	@for cell in quad gm_pair; do \
-	  test -s build/layout/$${cell}_fingers.spice || { echo "magic extracted no $$cell"; tail -20 build/layout/extract.log; exit 1; }; \
-	  $(PYTHON) layout/merge_fingers.py build/layout/$${cell}_fingers.spice build/$$cell.spice $$cell build/layout/$$cell.spice || exit 1; \
-	done
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py build/%.spice
+	@rm -rf $@ build/layout/extract_$*
+	@mkdir -p build/layout/extract_$*
+	cd build/layout/extract_$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >extract.log 2>&1 || true
+	@! grep -n "^Error" build/layout/extract_$*/extract.log || { echo "layout/extract.tcl stopped on an error in $*"; exit 1; }
+	@test -s build/layout/extract_$*/$*_fingers.spice || { echo "magic extracted no $*"; tail -20 build/layout/extract_$*/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_$*/$*_fingers.spice build/$*.spice $* $@
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/gm_pair.gds doc/core_layout.png
@@ -102,13 +102,15 @@ extraction_check: netlist layout
 	  head -n 1 build/extraction_check/$$bench.log; \
 	done; exit $$status
 
-# LO level at -10 and 0 dBm on the locked corners, outside CI.
+# LO level from -15 to +5 dBm on the locked corners, outside CI.
 # The peak EMF of P available from 100 ohm differential is sqrt(8 x 100 ohm x P).
-LO_RANGE_BENCHES := lo_start conv
+LO_RANGE_BENCHES := lo_start conv nf
 LO_RANGE_CORNERS := tt ss_cold ss_hot ff_hot
-LO_RANGE_LEVELS := -10dbm 0dbm
+LO_RANGE_LEVELS := -15dbm -10dbm 0dbm 5dbm
+LO_EMF.-15dbm := 0.1591
 LO_EMF.-10dbm := 0.2828
 LO_EMF.0dbm := 0.8944
+LO_EMF.5dbm := 1.5905
 LO_RANGE_LOGS := $(foreach bench,$(LO_RANGE_BENCHES),$(foreach corner,$(LO_RANGE_CORNERS),$(foreach level,$(LO_RANGE_LEVELS),build/lo_range/$(bench).$(corner).$(level).log)))
 
 # signoff judges each row at every corner given by --corner, the tt-only power
@@ -119,7 +121,7 @@ lo_range: netlist layout
 	@$(MAKE) --no-print-directory -j 3 $(LO_RANGE_LOGS)
 	@status=0; for log in $(LO_RANGE_LOGS); do \
 	  head -n 1 $$log; \
-	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
+	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us|nf_dsb_db)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
 	done; exit $$status
 
 $(LO_RANGE_LOGS): build/lo_range/%.log:
@@ -146,6 +148,48 @@ two_tone: netlist layout
 	@awk -F'[=,]' 'BEGIN { n = 0 } /^two_tone $(TWO_TONE_CORNER)/ { for (i = 1; i < NF; i++) { if ($$i ~ /^ *tone_dbm$$/) tone[n] = $$(i + 1); if ($$i ~ /^ *im3_dbv$$/) im3[n] = $$(i + 1) } n++ } \
 	  END { printf "im3_slope_db_per_db = %.2f\n", (im3[0] - im3[1]) / (tone[0] - tone[1]) }' \
 	  $(patsubst %,$(TWO_TONE_DIR)/level%.log,$(TWO_TONE_LEVELS))
+
+# Convergence of the noise estimate's phase grid at tt and ff_hot, outside CI
+NF_GRID_CORNERS := tt ff_hot
+NF_GRID_COUNTS := 64 128 256 512
+NF_GRID_SHIFTS := 0 0.5
+NF_GRID_LOGS := $(foreach corner,$(NF_GRID_CORNERS),$(foreach count,$(NF_GRID_COUNTS),$(foreach shift,$(NF_GRID_SHIFTS),build/nf_grid/nf.$(corner).$(count).$(shift).log)))
+
+nf_grid: netlist layout
+	@mkdir -p build/nf_grid
+	@rm -f $(NF_GRID_LOGS)
+	@$(MAKE) --no-print-directory -j 2 $(NF_GRID_LOGS)
+	@status=0; for log in $(NF_GRID_LOGS); do \
+	  head -n 1 $$log; \
+	  head -n 1 $$log | grep -Eq ' nf_dsb_db=[0-9]' || { echo "no figures in $$log"; status=1; }; \
+	done; exit $$status
+
+$(NF_GRID_LOGS): build/nf_grid/%.log:
+	@signoff sim signoff/doubal.toml nf --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --at nf_phases=$(word 3,$(subst ., ,$*)) --at nf_shift=$(patsubst $(word 1,$(subst ., ,$*)).$(word 2,$(subst ., ,$*)).$(word 3,$(subst ., ,$*)).%,%,$*) \
+	  --out build/nf_grid/$* >$@ 2>&1 || true
+
+# The source's true folding: conv at tt with the RF on the odd LO harmonic bands, outside CI.
+# Each band's gain is read against the fundamental pair (k = 1) in doc/noise_estimate.md.
+BAND_ORDERS := 1 3 5 7 9 11
+BAND_LOGS := $(foreach k,$(BAND_ORDERS),build/noise_bands/conv.$(k).upper.log build/noise_bands/conv.$(k).lower.log)
+BAND_F_LO := 423.22e6
+BAND_F_IF := 10.7e6
+
+noise_bands: netlist layout
+	@mkdir -p build/noise_bands
+	@rm -f $(BAND_LOGS)
+	@$(MAKE) --no-print-directory -j 3 $(BAND_LOGS)
+	@status=0; for log in $(BAND_LOGS); do \
+	  head -n 1 $$log; \
+	  head -n 1 $$log | grep -Eq ' gain_db=-?[0-9]' || { echo "no gain in $$log"; status=1; }; \
+	done; exit $$status
+
+$(BAND_LOGS): build/noise_bands/%.log:
+	@k=$(word 2,$(subst ., ,$*)); side=$(word 3,$(subst ., ,$*)); \
+	  f_rf=$$(awk -v k=$$k -v side=$$side 'BEGIN { printf "%.8g", k * $(BAND_F_LO) + (side == "upper" ? 1 : -1) * $(BAND_F_IF) }'); \
+	  signoff sim signoff/doubal.toml conv --corner tt --samples 0 -j 1 --at f_rf=$$f_rf \
+	    --out build/noise_bands/$* >$@ 2>&1 || true
 
 # Datasheet plots from the last whole run of signoff/doubal.toml
 plots:

@@ -1,5 +1,7 @@
 * bias start-up: bias with the Gm tail and bleeders, the follower sinks and rf_input on a 1 us supply ramp
 
+.include spice/if_buffer_wells.spice
+
 * supply, 0 to vdd in 1 us through 1 ohm
 vsup supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup supply vdd 1
@@ -11,6 +13,7 @@ xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 * quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
 xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
+xwells vdd if_p if_n if_buffer_wells
 
 * Probes of the tail and one bleeder: kit devices driven with the terminal voltages of the
 * drawn ones, whose extracted fingers have no fixed names. They load no node of the bias.

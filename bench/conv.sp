@@ -2,6 +2,7 @@
 
 .include spice/doubal.spice
 .include bench/core_probes.spice
+.include spice/if_buffer_wells.spice
 
 * -40 dBm available from 200 ohm differential is 12.65 mV peak EMF, -18 dBm is 159.2 mV;
 * -5 dBm from 100 ohm is 0.503 V
@@ -10,6 +11,7 @@
 .csparam rf_large = {rf_large}
 .param lo_emf = 0.503
 .param f_rf = 433.92e6
+.csparam f_rf = {f_rf}
 .param f_lo = 423.22e6
 
 vsupply supply 0 {vdd}
@@ -26,6 +28,7 @@ rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xwells vdd if_p if_n if_buffer_wells
 
 * IF load: 1 kohm in parallel with 2 pF, differential
 rload if_p if_n 1k
@@ -94,8 +97,8 @@ echo "sink_headroom_v = $&sink_headroom_v"
 * the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain is kept as a variable
 set gain_small = "$&gain_db"
 let half_large = rf_large/2
-alter @vrf_p[sin] = [ 0 $&half_large 433.92e6 ]
-alter @vrf_n[sin] = [ 0 -$&half_large 433.92e6 ]
+alter @vrf_p[sin] = [ 0 $&half_large $&f_rf ]
+alter @vrf_n[sin] = [ 0 -$&half_large $&f_rf ]
 tran 10p 1.5738u 1.2u
 linearize
 let t_window = time - time[0]

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit as fit  # noqa: E402
 import nf_estimate as est  # noqa: E402
-from ngspice_run import BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
+from ngspice_run import WELLS, WELLS_INSTANCE, BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "doubal.spice"
@@ -52,7 +52,7 @@ cload if_p if_n 2p
 
 # The quad's sources take the Gm pair's drains through 0 V sense sources; the LO gates are held
 # with lo_gate_p at vdd, so the pair sees the quad and RL as in one half of the LO period.
-CORE = """\
+CORE = f"""\
 xbias vdd vss vbn vbp vcm vbuf bias
 vsense_gm vdd vdd_gm dc 0
 xgm vdd_gm vss gate_p gate_n vbn vbp drain_p drain_n gm_pair
@@ -62,6 +62,7 @@ elo lo_gate_p vss vdd vss 1
 vlo lo_gate_n vss dc 0
 xquad vdd vss gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
 xbuf vdd vss vbn vbuf mix_p mix_n if_p if_n if_buffer
+{WELLS_INSTANCE}
 """
 
 
@@ -120,6 +121,7 @@ def probes(source_p, source_n):
 def blocks_deck(source_p, source_n):
     """DC sweep of the Gm pair into the held quad, the input network at the RF, the load and buffer."""
     return f"""\
+.include "{WELLS}"
 .subckt model_sweep vdd vss sweep
 egate_p gate_p vcm sweep vss 0.5
 egate_n gate_n vcm sweep vss -0.5
@@ -178,6 +180,7 @@ def transient_deck(source_p, source_n):
     emf = fit.emf_peak(GAIN_DBM)
     return f"""\
 .include "{TOP}"
+.include "{WELLS}"
 {probes(source_p, source_n)}
 
 vsupply supply 0 {{vdd}}
@@ -188,6 +191,7 @@ rrf_p rf_src_p rf_p 100
 rrf_n rf_src_n rf_n 100
 {lo_source()}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+{WELLS_INSTANCE}
 {FIXTURE_LOAD}
 .control
 set num_threads=1

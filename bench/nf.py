@@ -2,6 +2,7 @@
 """nf: frozen-phase DSB noise figure of the whole mixer at one signoff corner."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -12,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nf_estimate as est  # noqa: E402
-from ngspice_run import BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
+from ngspice_run import WELLS, BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
 
 TOP = Path("spice/doubal.spice")
 
@@ -21,13 +22,20 @@ F_LO = 423.22e6
 F_IF = F_RF - F_LO
 RF_EMF = 12.649e-3
 
-PHASES = 64
+# Frozen phases an LO period, and the grid's offset in steps; --at nf_phases and nf_shift set them
+# for the convergence runs, and the row takes the defaults
+PHASES = 256
+SHIFT = 0.0
 SETTLE = 0.3e-6
 IF_PERIODS = 4
 STEP = 10e-12
 SOURCE_TEMP_C = est.T0 - 273.15
 
 LEAF_GROUPS = {"bias", "rf_input", "gm_pair", "quad", "lo_limiter", "if_buffer"}
+
+# The follower junctions sit inside the top level for the noise runs and count with if_buffer
+WELLS_ENTRY = ("xwells", ["vdd", "if_p", "if_n"], "if_buffer_wells")
+GROUP_OF_CELL = {"if_buffer_wells": "if_buffer"}
 FRONT_CELLS = ("bias", "rf_input", "gm_pair")
 SOURCE_RESISTORS = ("rrf_p", "rrf_n")
 
@@ -75,7 +83,7 @@ def read_top(path):
     for net in ("lo_gate_p", "lo_gate_n", "gm_p", "gm_n"):
         if net not in nets:
             raise BenchError(f"{path}: no instance connects to net {net}")
-    return ports, instances
+    return ports, instances + [WELLS_ENTRY]
 
 
 def subcircuit(name, ports, instances):
@@ -109,11 +117,13 @@ def transient(folder, temp):
     stop = SETTLE + window
     body = f"""\
 .include "{TOP.resolve()}"
+.include "{WELLS}"
 
 {FIXTURE_SUPPLY}
 {rf_source(temp, transient=True)}
 {lo_source()}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xwells vdd if_p if_n if_buffer_wells
 {FIXTURE_LOAD}
 .control
 set num_threads=1
@@ -141,7 +151,8 @@ write tran.raw if_p if_n xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n
         raise BenchError("the transient IF amplitude is zero")
     gain_db = 20 * math.log10(amplitude / RF_EMF)
 
-    sample_times = stop - 1 / F_LO + np.arange(PHASES) / (PHASES * F_LO)
+    count, shift = phase_grid()
+    sample_times = stop - 1 / F_LO + (np.arange(count) + shift) / (count * F_LO)
     gates = [np.interp(sample_times, times, vector(plot, f"xdut.lo_gate_{side}", "tran.raw")) for side in "pn"]
     drain = float(np.mean([vector(plot, f"xdut.gm_{side}", "tran.raw")[inside] for side in "pn"]))
     phases = (sample_times - sample_times[0]) * F_LO
@@ -205,7 +216,8 @@ def group_of(name, instances):
     if found:
         if found.group(1) not in cells:
             raise BenchError(f"generator {name} lies in no instance of the top level")
-        return cells[found.group(1)]
+        cell = cells[found.group(1)]
+        return GROUP_OF_CELL.get(cell, cell)
     if any(re.fullmatch(rf"onoise_{resistor}(_\w+)?", name) for resistor in SOURCE_RESISTORS):
         return "source"
     raise BenchError(f"generator {name} belongs to no block of the mixer; fixture parts must be noiseless")
@@ -213,7 +225,24 @@ def group_of(name, instances):
 
 # Frozen phases
 
+def phase_grid():
+    """Phase count and grid offset, from signoff's environment where a run sets them."""
+    try:
+        # signoff passes every --at value as a float, 256 as 256.0
+        count = float(os.environ.get("SIGNOFF_NF_PHASES", PHASES))
+        shift = float(os.environ.get("SIGNOFF_NF_SHIFT", SHIFT))
+    except ValueError:
+        raise BenchError("SIGNOFF_NF_PHASES and SIGNOFF_NF_SHIFT must be numbers") from None
+    if count != int(count):
+        raise BenchError(f"a grid of {count} phases is no whole number")
+    count = int(count)
+    if count < 64 or not 0 <= shift < 1:
+        raise BenchError(f"a grid of {count} phases shifted by {shift} of a step is outside 64 or more and 0 to 1")
+    return count, shift
+
+
 def frozen_phases(folder, temp, ports, instances, gates):
+    count = len(gates[0])
     kept = [entry for entry in instances if entry[2] != "lo_limiter"]
     frozen_ports = [port for port in ports if port not in ("lo_p", "lo_n")] + ["lo_gate_p", "lo_gate_n"]
     # Element by element: ngspice cuts a long compose line short without an error.
@@ -221,6 +250,7 @@ def frozen_phases(folder, temp, ports, instances, gates):
                        for side, gate in zip("pn", gates) for k, value in enumerate(gate))
     instance_nodes = " ".join("0" if port == "vss" else port for port in frozen_ports)
     body = f"""\
+.include "{WELLS}"
 {subcircuit("doubal_frozen", frozen_ports, kept)}
 {FIXTURE_SUPPLY}
 {rf_source(temp, transient=False)}
@@ -232,11 +262,11 @@ xdut {instance_nodes} doubal_frozen
 set num_threads=1
 set filetype=ascii
 set appendwrite
-let gate_p_values = vector({PHASES})
-let gate_n_values = vector({PHASES})
+let gate_p_values = vector({count})
+let gate_n_values = vector({count})
 {levels}
 let k = 0
-while k < {PHASES}
+while k < {count}
   let level_p = gate_p_values[k]
   let level_n = gate_n_values[k]
   alter vgate_p dc = level_p
@@ -260,8 +290,8 @@ end
     ac = est.read_raw(folder / "ac.raw")
     noise = est.read_raw(folder / "noise.raw")
     for name, plots in (("op.raw", operating), ("ac.raw", ac), ("noise.raw", noise)):
-        if len(plots) != PHASES:
-            raise BenchError(f"{name} holds {len(plots)} phases, expected {PHASES}")
+        if len(plots) != count:
+            raise BenchError(f"{name} holds {len(plots)} phases, expected {count}")
 
     for k, plot in enumerate(operating):
         for side, gate in zip("pn", gates):

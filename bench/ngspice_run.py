@@ -13,7 +13,13 @@ ERRORS = re.compile(
 
 
 LO_FREQUENCY = 423.22e6
+
+# -5 dBm available from 100 ohm differential, unless signoff passes another level
 LO_EMF = 0.503
+
+# p-well junctions of the followers, which the compared netlists leave out
+WELLS = Path(__file__).resolve().parents[1] / "spice" / "if_buffer_wells.spice"
+WELLS_INSTANCE = "xwells vdd if_p if_n if_buffer_wells"
 
 
 class BenchError(RuntimeError):
@@ -66,9 +72,24 @@ def vector(plot, name, where):
     raise BenchError(f"{where} has no vector {name}")
 
 
+def lo_emf():
+    """Peak differential LO EMF in volts: signoff's --at lo_emf reaches a command bench as SIGNOFF_LO_EMF."""
+    text = os.environ.get("SIGNOFF_LO_EMF")
+    if text is None:
+        return LO_EMF
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LO_EMF is not a number: {text!r}") from None
+    if not 0 < value < 10:
+        raise BenchError(f"SIGNOFF_LO_EMF of {value} V is no LO level")
+    return value
+
+
 def lo_source():
-    """The LO as every whole-mixer bench drives it: -5 dBm from 100 ohm differential."""
-    return (f"vlo_p lo_src_p 0 dc 0 sin(0 {LO_EMF / 2} {LO_FREQUENCY:.8g})\n"
-            f"vlo_n lo_src_n 0 dc 0 sin(0 {-LO_EMF / 2} {LO_FREQUENCY:.8g})\n"
+    """The LO as every whole-mixer bench drives it, from 100 ohm differential."""
+    emf = lo_emf()
+    return (f"vlo_p lo_src_p 0 dc 0 sin(0 {emf / 2:.8g} {LO_FREQUENCY:.8g})\n"
+            f"vlo_n lo_src_n 0 dc 0 sin(0 {-emf / 2:.8g} {LO_FREQUENCY:.8g})\n"
             "rlo_p lo_src_p lo_p 50\n"
             "rlo_n lo_src_n lo_n 50\n")

@@ -1,6 +1,7 @@
 * offset: IF differential output offset with the LO running and no RF
 
 .include spice/doubal.spice
+.include spice/if_buffer_wells.spice
 
 .param lo_emf = 0.503
 .param f_lo = 423.22e6
@@ -18,6 +19,7 @@ rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xwells vdd if_p if_n if_buffer_wells
 
 rload if_p if_n 1k
 cload if_p if_n 2p

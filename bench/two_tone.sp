@@ -1,6 +1,7 @@
 * two_tone: third-order intercept of the whole mixer from two equal RF tones 200 kHz apart
 
 .include spice/doubal.spice
+.include spice/if_buffer_wells.spice
 
 * Level of each tone, available from 200 ohm differential; the make target overrides it
 .param tone_dbm = -30
@@ -30,6 +31,7 @@ rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xwells vdd if_p if_n if_buffer_wells
 
 rload if_p if_n 1k
 cload if_p if_n 2p

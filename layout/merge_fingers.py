@@ -55,6 +55,8 @@ def kind_of(model, params):
         return ("res", unit[1], round(float(f"{unit[2]}.{unit[3]}"), 3), round(number(params["l"]), 3))
     if model.startswith("sky130_fd_pr__res_"):
         return ("res", model, round(number(params["w"]), 3), round(number(params["l"]), 3))
+    if model.startswith("sky130_fd_pr__cap_mim"):
+        return ("cap", model, round(number(params["w"]), 3), round(number(params["l"]), 3))
     if "fet" in model:
         return ("mos", model, round(number(params["l"]), 3))
     raise NetlistError(f"unknown device model {model}")
@@ -121,7 +123,8 @@ def merge(fingers):
     for key, members in groups.items():
         first = members[0]
         if key[0][0] != "mos":
-            devices.append({"nodes": first["nodes"], "kind": key[0], "model": first["model"], "l": first["params"]["l"]})
+            devices.append({"nodes": first["nodes"], "kind": key[0], "model": first["model"],
+                            "w": first["params"].get("w"), "l": first["params"]["l"]})
             continue
         area, perimeter = defaultdict(float), defaultdict(float)
         for finger in members:
@@ -145,6 +148,9 @@ def bindings(device, schematic, known):
     own, theirs = device["nodes"], schematic["nodes"]
     if device["kind"][0] == "mos":
         orders = [(0, 1, 2, 3), (2, 1, 0, 3)]
+    elif device["kind"][0] == "cap":
+        # top plate first, as LVS holds it
+        orders = [(0, 1)]
     else:
         orders = [(0, 1, 2), (1, 0, 2)]
     found = []
@@ -211,6 +217,10 @@ def write(cell, ports, devices, capacitors, known):
             lines.append(f"{device['name']} {' '.join(nodes)} {device['model']} W={device['w']:.6g} L={device['l']:.6g} "
                          f"nf={device['nf']} ad={device['area'][drain]:.6g} as={device['area'][source]:.6g} "
                          f"pd={device['perimeter'][drain]:.6g} ps={device['perimeter'][source]:.6g}")
+        elif device["kind"][0] == "res" and not RESISTOR_UNIT.match(device["model"]):
+            lines.append(f"{device['name']} {' '.join(nodes)} {device['model']} w={device['w']} l={device['l']}")
+        elif device["kind"][0] == "cap":
+            lines.append(f"{device['name']} {' '.join(nodes)} {device['model']} w={device['w']} l={device['l']}")
         else:
             lines.append(f"{device['name']} {' '.join(nodes)} {device['model']} l={device['l']}")
     # Magic lists the capacitors in an order that varies from run to run

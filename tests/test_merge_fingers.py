@@ -68,3 +68,30 @@ def test_garbled_capacitor_fails():
 def test_empty_extraction_fails():
     with pytest.raises(merge.NetlistError, match="no device"):
         merged("* nothing\n")
+
+
+def merged_coupling(fingers_text):
+    ports, schematic = merge.read_schematic((CASES / "coupling_schematic.spice").read_text(), "coupling")
+    fingers, capacitors = merge.read_fingers(fingers_text)
+    devices = merge.merge(fingers)
+    known = merge.match(devices, schematic, ports)
+    return merge.write("coupling", ports, devices, capacitors, known)
+
+
+def test_mim_cap_and_narrow_resistor_keep_their_sizes():
+    found = cards(merged_coupling((CASES / "coupling_fingers.spice").read_text()))
+    assert found["XC1"] == ["in", "gate", "sky130_fd_pr__cap_mim_m3_1", "w=20", "l=20"]
+    assert found["XR1"][:3] == ["bias", "gate", "vss"] or found["XR1"][:3] == ["gate", "bias", "vss"]
+    assert "sky130_fd_pr__res_high_po_0p69" in found["XR1"]
+
+
+def test_mim_cap_with_plates_swapped_fails():
+    fingers = (CASES / "coupling_fingers.spice").read_text().replace("X0 in gate", "X0 gate in")
+    with pytest.raises(merge.NetlistError):
+        merged_coupling(fingers)
+
+
+def test_mim_cap_of_another_size_fails():
+    fingers = (CASES / "coupling_fingers.spice").read_text().replace("l=20 w=20", "l=20 w=10")
+    with pytest.raises(merge.NetlistError, match="no schematic device fits"):
+        merged_coupling(fingers)

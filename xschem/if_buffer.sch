@@ -75,17 +75,4 @@ C {capa.sym} 850 0 0 0 {name=C6 value=40f m=1}
 C {lab_pin.sym} 850 -30 0 0 {name=l_C6_p lab=out_n}
 C {lab_pin.sym} 850 30 0 0 {name=l_C6_m lab=vss}
 T {wire load estimate, route to the IF port} 870 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} -200 0 0 0 {name=D1 model=model__parasitic__rf_diode_pw2dn area=600 perim=110 spiceprefix=X}
-C {lab_pin.sym} -200 30 0 0 {name=l_D1_a lab=out_p}
-C {lab_pin.sym} -200 -30 0 0 {name=l_D1_c lab=vdd}
-T {p-well around M1 to the deep n-well at vdd, 600 um2 and 110 um} -180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=D2 model=model__parasitic__rf_diode_pw2dn area=600 perim=110 spiceprefix=X}
-C {lab_pin.sym} 200 30 0 0 {name=l_D2_a lab=out_n}
-C {lab_pin.sym} 200 -30 0 0 {name=l_D2_c lab=vdd}
-T {as D1, for M2} 220 -10 0 0 0.2 0.2 {}
-T {D1 and D2 use the kit's RF junction card from its ngspice tree, because the plain pw2dn card puts 1.5e-12 ohm in series and stalls the supply ramp near 0 V.
-The corner library lacks the card's two multipliers. 0.982 times its p-well factor gives the kit's tt, ss and ff area values, and the perimeter one only scales a branch of 1e-18 um2.} -520 40 0 0 0.2 0.2 {}
-C {code_shown.sym} -520 120 0 0 {name=junction_model only_toplevel=false place=header format="tcleval( @value )" value=".include $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice
-.include $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__rf_diode_pw2dn.model.spice
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = \{0.982 * sw_func_pw_dnw_cj\}
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = 0.96304"}
+T {The p-well to deep n-well junctions of M1 and M2 are not drawn here, because Magic extracts none and LVS could not match them. They stand in spice/if_buffer_wells.spice, which every bench that holds the followers includes.} -520 40 0 0 0.2 0.2 {}
