@@ -1,4 +1,4 @@
-"""Picture of the drawn mixer core: the layouts side by side in one PNG."""
+"""Picture of the drawn cells in one PNG, placed roughly as the macro's floorplan has them."""
 
 import os
 import sys
@@ -6,8 +6,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1000, 560
+WIDTH, HEIGHT = 1200, 900
 GAP_UM = 10.0
+
+# Centre column from the bottom up; the limiter left of the quad, the bias right of the Gm pair
+COLUMN = ["rf_input", "gm_pair", "quad", "if_buffer"]
+BESIDE = {"lo_limiter": ("quad", -1), "bias": ("gm_pair", 1)}
 
 
 def main(arguments):
@@ -15,27 +19,37 @@ def main(arguments):
     layout = db.Layout()
     for source in sources:
         layout.read(source)
-    tops = [cell for cell in layout.top_cells()]
     names = [os.path.splitext(os.path.basename(source))[0] for source in sources]
-    order = [layout.cell(name) for name in names]
-    if any(cell is None for cell in order) or len(tops) != len(order):
-        sys.exit(f"expected top cells {names}, found {[cell.name for cell in tops]}")
+    cells = {name: layout.cell(name) for name in names}
+    missing = [name for name, cell in cells.items() if cell is None]
+    unknown = [name for name in names if name not in COLUMN and name not in BESIDE]
+    if missing or unknown or len(layout.top_cells()) != len(names):
+        sys.exit(f"expected top cells {names}, found {[cell.name for cell in layout.top_cells()]}")
 
-    # Side by side, bottoms aligned
-    core = layout.create_cell("core")
-    x = 0.0
-    for cell in order:
-        box = cell.dbbox()
-        shift = db.DTrans(x - box.left, -box.bottom)
-        core.insert(db.DCellInstArray(cell.cell_index(), shift))
-        x += box.width() + GAP_UM
+    top = layout.create_cell("cells")
+    placed = {}
+    y = 0.0
+    for name in COLUMN:
+        if name in cells:
+            box = cells[name].dbbox()
+            placed[name] = db.DBox(-box.width() / 2, y, box.width() / 2, y + box.height())
+            top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(-box.width() / 2 - box.left, y - box.bottom)))
+            y += box.height() + GAP_UM
+    for name, (neighbour, side) in BESIDE.items():
+        if name not in cells:
+            continue
+        box = cells[name].dbbox()
+        anchor = placed.get(neighbour, db.DBox(0, 0, 0, 0))
+        x = anchor.right + GAP_UM if side > 0 else anchor.left - GAP_UM - box.width()
+        bottom = anchor.center().y - box.height() / 2
+        top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(x - box.left, bottom - box.bottom)))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.show_layout(layout, False)
-    view.active_cellview().cell = core
+    view.active_cellview().cell = top
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()

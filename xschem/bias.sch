@@ -266,16 +266,6 @@ C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=vbuf}
 C {lab_pin.sym} 1620 30 0 1 {name=l60 lab=follower_source}
 C {lab_pin.sym} 1620 0 0 1 {name=l61 lab=follower_source}
 T {follower over 80 (eighth of a finger), body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1620 300 0 0 {name=RBUF
-W=1
-L=142
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1620 270 0 1 {name=l62 lab=follower_source}
-C {lab_pin.sym} 1620 330 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1600 300 0 0 {name=l64 lab=vss}
-T {puts the follower source near 0.55 V at tt, scales with the sink Vdsat} 1660 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MSP
 W=0.42
 L=10
@@ -333,30 +323,6 @@ C {lab_pin.sym} 2380 0 0 0 {name=l74 lab=startup}
 C {lab_pin.sym} 2420 30 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l76 lab=vss}
 T {start-up, pulls core_p low from the zero state, off when running} 2460 -50 0 0 0.2 0.2 {}
-C {capa.sym} 800 700 0 0 {name=C2
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 670 0 1 {name=l77 lab=vbn}
-C {lab_pin.sym} 800 730 0 1 {name=l78 lab=vss}
-T {wire load estimate, vbn to Gm tail and sinks} 840 650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 700 0 0 {name=C3
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 670 0 1 {name=l79 lab=vcm}
-C {lab_pin.sym} 1000 730 0 1 {name=l80 lab=vss}
-T {wire load estimate} 1040 650 0 0 0.2 0.2 {}
-C {capa.sym} 1800 700 0 0 {name=C4
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1800 670 0 1 {name=l81 lab=vbuf}
-C {lab_pin.sym} 1800 730 0 1 {name=l82 lab=vss}
-T {wire load estimate} 1840 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNB L=0.5 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l_MNB_d lab=vbp}
 C {lab_pin.sym} 2780 0 0 0 {name=l_MNB_g lab=vbn}
@@ -369,12 +335,212 @@ C {lab_pin.sym} 2780 -400 0 0 {name=l_MPD_g lab=vbp}
 C {lab_pin.sym} 2820 -370 0 1 {name=l_MPD_s lab=vbp}
 C {lab_pin.sym} 2820 -400 0 1 {name=l_MPD_b lab=vdd}
 T {one bleeder finger, diode of the 16 x bleeder mirror} 2860 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 -400 0 0 {name=RREP W=1 L=107 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3100 -430 0 0 {name=l_RREP_p lab=vdd}
-C {lab_pin.sym} 3100 -370 0 0 {name=l_RREP_m lab=vbp}
-C {lab_pin.sym} 3080 -400 0 0 {name=l_RREP_b lab=vss}
-T {takes the diode Vsg over 36 kohm, so the quad keeps 16 Vsg/RREP, near 0.6 mA, and RL drops near 0.55 V} 3140 -450 0 0 0.2 0.2 {}
-C {capa.sym} 2000 700 0 0 {name=C5 value=50f m=1}
-C {lab_pin.sym} 2000 670 0 1 {name=l_C5_p lab=vbp}
-C {lab_pin.sym} 2000 730 0 1 {name=l_C5_m lab=vss}
-T {wire load estimate, vbp to the bleeders} 2040 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1620 300 0 0 {name=RBUF1
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1620 270 0 1 {name=l_RBUF1_p lab=follower_source}
+C {lab_pin.sym} 1620 330 0 1 {name=l_RBUF1_m lab=rbuf1}
+C {lab_pin.sym} 1600 300 0 0 {name=l_RBUF1_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1780 300 0 0 {name=RBUF2
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1780 270 0 1 {name=l_RBUF2_p lab=rbuf1}
+C {lab_pin.sym} 1780 330 0 1 {name=l_RBUF2_m lab=rbuf2}
+C {lab_pin.sym} 1760 300 0 0 {name=l_RBUF2_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1940 300 0 0 {name=RBUF3
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1940 270 0 1 {name=l_RBUF3_p lab=rbuf2}
+C {lab_pin.sym} 1940 330 0 1 {name=l_RBUF3_m lab=rbuf3}
+C {lab_pin.sym} 1920 300 0 0 {name=l_RBUF3_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=RBUF4
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 270 0 1 {name=l_RBUF4_p lab=rbuf3}
+C {lab_pin.sym} 2100 330 0 1 {name=l_RBUF4_m lab=rbuf4}
+C {lab_pin.sym} 2080 300 0 0 {name=l_RBUF4_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 300 0 0 {name=RBUF5
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2260 270 0 1 {name=l_RBUF5_p lab=rbuf4}
+C {lab_pin.sym} 2260 330 0 1 {name=l_RBUF5_m lab=rbuf5}
+C {lab_pin.sym} 2240 300 0 0 {name=l_RBUF5_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2420 300 0 0 {name=RBUF6
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2420 270 0 1 {name=l_RBUF6_p lab=rbuf5}
+C {lab_pin.sym} 2420 330 0 1 {name=l_RBUF6_m lab=rbuf6}
+C {lab_pin.sym} 2400 300 0 0 {name=l_RBUF6_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2580 300 0 0 {name=RBUF7
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2580 270 0 1 {name=l_RBUF7_p lab=rbuf6}
+C {lab_pin.sym} 2580 330 0 1 {name=l_RBUF7_m lab=rbuf7}
+C {lab_pin.sym} 2560 300 0 0 {name=l_RBUF7_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2740 300 0 0 {name=RBUF8
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2740 270 0 1 {name=l_RBUF8_p lab=rbuf7}
+C {lab_pin.sym} 2740 330 0 1 {name=l_RBUF8_m lab=rbuf8}
+C {lab_pin.sym} 2720 300 0 0 {name=l_RBUF8_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2900 300 0 0 {name=RBUF9
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2900 270 0 1 {name=l_RBUF9_p lab=rbuf8}
+C {lab_pin.sym} 2900 330 0 1 {name=l_RBUF9_m lab=rbuf9}
+C {lab_pin.sym} 2880 300 0 0 {name=l_RBUF9_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3060 300 0 0 {name=RBUF10
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3060 270 0 1 {name=l_RBUF10_p lab=rbuf9}
+C {lab_pin.sym} 3060 330 0 1 {name=l_RBUF10_m lab=rbuf10}
+C {lab_pin.sym} 3040 300 0 0 {name=l_RBUF10_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3220 300 0 0 {name=RBUF11
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3220 270 0 1 {name=l_RBUF11_p lab=rbuf10}
+C {lab_pin.sym} 3220 330 0 1 {name=l_RBUF11_m lab=rbuf11}
+C {lab_pin.sym} 3200 300 0 0 {name=l_RBUF11_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3380 300 0 0 {name=RBUF12
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3380 270 0 1 {name=l_RBUF12_p lab=rbuf11}
+C {lab_pin.sym} 3380 330 0 1 {name=l_RBUF12_m lab=rbuf12}
+C {lab_pin.sym} 3360 300 0 0 {name=l_RBUF12_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3540 300 0 0 {name=RBUF13
+W=1
+L=9.85
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3540 270 0 1 {name=l_RBUF13_p lab=rbuf12}
+C {lab_pin.sym} 3540 330 0 1 {name=l_RBUF13_m lab=vss}
+C {lab_pin.sym} 3520 300 0 0 {name=l_RBUF13_b lab=vss}
+T {puts the follower source near 0.55 V at tt, scales with the sink Vdsat; 142 um drawn as 13 units, L trimmed for the 12 extra heads} 1660 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3100 -400 0 0 {name=RREP1
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3100 -430 0 1 {name=l_RREP1_p lab=vdd}
+C {lab_pin.sym} 3100 -370 0 1 {name=l_RREP1_m lab=rrep1}
+C {lab_pin.sym} 3080 -400 0 0 {name=l_RREP1_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3260 -400 0 0 {name=RREP2
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3260 -430 0 1 {name=l_RREP2_p lab=rrep1}
+C {lab_pin.sym} 3260 -370 0 1 {name=l_RREP2_m lab=rrep2}
+C {lab_pin.sym} 3240 -400 0 0 {name=l_RREP2_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3420 -400 0 0 {name=RREP3
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3420 -430 0 1 {name=l_RREP3_p lab=rrep2}
+C {lab_pin.sym} 3420 -370 0 1 {name=l_RREP3_m lab=rrep3}
+C {lab_pin.sym} 3400 -400 0 0 {name=l_RREP3_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3580 -400 0 0 {name=RREP4
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3580 -430 0 1 {name=l_RREP4_p lab=rrep3}
+C {lab_pin.sym} 3580 -370 0 1 {name=l_RREP4_m lab=rrep4}
+C {lab_pin.sym} 3560 -400 0 0 {name=l_RREP4_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3740 -400 0 0 {name=RREP5
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3740 -430 0 1 {name=l_RREP5_p lab=rrep4}
+C {lab_pin.sym} 3740 -370 0 1 {name=l_RREP5_m lab=rrep5}
+C {lab_pin.sym} 3720 -400 0 0 {name=l_RREP5_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3900 -400 0 0 {name=RREP6
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3900 -430 0 1 {name=l_RREP6_p lab=rrep5}
+C {lab_pin.sym} 3900 -370 0 1 {name=l_RREP6_m lab=rrep6}
+C {lab_pin.sym} 3880 -400 0 0 {name=l_RREP6_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4060 -400 0 0 {name=RREP7
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4060 -430 0 1 {name=l_RREP7_p lab=rrep6}
+C {lab_pin.sym} 4060 -370 0 1 {name=l_RREP7_m lab=rrep7}
+C {lab_pin.sym} 4040 -400 0 0 {name=l_RREP7_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4220 -400 0 0 {name=RREP8
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4220 -430 0 1 {name=l_RREP8_p lab=rrep7}
+C {lab_pin.sym} 4220 -370 0 1 {name=l_RREP8_m lab=rrep8}
+C {lab_pin.sym} 4200 -400 0 0 {name=l_RREP8_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4380 -400 0 0 {name=RREP9
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4380 -430 0 1 {name=l_RREP9_p lab=rrep8}
+C {lab_pin.sym} 4380 -370 0 1 {name=l_RREP9_m lab=rrep9}
+C {lab_pin.sym} 4360 -400 0 0 {name=l_RREP9_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4540 -400 0 0 {name=RREP10
+W=1
+L=9.65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4540 -430 0 1 {name=l_RREP10_p lab=rrep9}
+C {lab_pin.sym} 4540 -370 0 1 {name=l_RREP10_m lab=vbp}
+C {lab_pin.sym} 4520 -400 0 0 {name=l_RREP10_b lab=vss}
+T {takes the diode Vsg over 36 kohm, so the quad keeps 16 Vsg/RREP, near 0.6 mA, and RL drops near 0.55 V; 107 um drawn as 10 units, L trimmed for the 9 extra heads} 3140 -450 0 0 0.2 0.2 {}
