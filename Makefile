@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := quad gm_pair bias
+DRAWN := quad gm_pair bias rf_input if_buffer
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,build/layout/%.spice,$(DRAWN))
 
@@ -51,7 +51,7 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_$*/$*_fingers.spice build/$*.spice $* $@
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/quad.gds build/layout/gm_pair.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/picture.py $(LAYOUTS) doc/cells_layout.png
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,6 @@
 * Anodes on the follower outputs (each well is tied to its source), cathodes on vdd.
 * Magic extracts no such device, so spice/doubal.spice and the compared cell leave them out.
 .subckt if_buffer_wells vdd out_p out_n
-xd1 out_p vdd sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=600 perim=110
-xd2 out_n vdd sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=600 perim=110
+xd1 out_p vdd sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=460.94 perim=96.24
+xd2 out_n vdd sky130_fd_pr__model__parasitic__rf_diode_pw2dn area=460.94 perim=96.24
 .ends if_buffer_wells

@@ -13,28 +13,58 @@ C {ipin.sym} -500 -240 0 0 {name=p5 lab=in_p}
 C {ipin.sym} -500 -200 0 0 {name=p6 lab=in_n}
 C {opin.sym} -500 -160 0 0 {name=p7 lab=out_p}
 C {opin.sym} -500 -120 0 0 {name=p8 lab=out_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 -330 0 0 {name=l_CF_p lab=in_p}
-C {lab_pin.sym} -200 -270 0 0 {name=l_CF_m lab=in_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=CF1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 -330 0 0 {name=l_CF1_p lab=in_n}
+C {lab_pin.sym} -200 -270 0 0 {name=l_CF1_m lab=in_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -300 0 0 {name=CF2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 -330 0 0 {name=l_CF2_p lab=in_p}
+C {lab_pin.sym} -100 -270 0 0 {name=l_CF2_m lab=in_n}
+T {CF is drawn as two anti-parallel 0.5 pF halves, so that each load node holds one bottom plate} -420 -390 0 0 0.2 0.2 {}
 T {1 pF across the load nodes. It shunts the 857 MHz sum product, which the followers would otherwise drive into the 2 pF load where their Vgs bends, for 0.05 dB of gain} -420 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -330 0 0 {name=l_C1_p lab=in_p}
-C {lab_pin.sym} 0 -270 0 0 {name=l_C1_m lab=gate_p}
-T {5 pF: 0.5 dB against the follower gate load at 10.7 MHz, Rb Cc = 0.5 us} 20 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -330 0 0 {name=l_C2_p lab=in_n}
-C {lab_pin.sym} 400 -270 0 0 {name=l_C2_m lab=gate_n}
-T {5 pF, as C1} 420 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R1 W=0.5 L=154 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -330 0 0 {name=l_C1_p lab=gate_p}
+C {lab_pin.sym} 0 -270 0 0 {name=l_C1_m lab=in_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -300 0 0 {name=C2 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 80 -330 0 0 {name=l_C2_p lab=gate_p}
+C {lab_pin.sym} 80 -270 0 0 {name=l_C2_m lab=in_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -300 0 0 {name=C3 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 -330 0 0 {name=l_C3_p lab=gate_p}
+C {lab_pin.sym} 160 -270 0 0 {name=l_C3_m lab=in_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -300 0 0 {name=C4 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 -330 0 0 {name=l_C4_p lab=gate_p}
+C {lab_pin.sym} 240 -270 0 0 {name=l_C4_m lab=in_p}
+T {5 pF as four 24.9 um units, since the generator stops at 30 um a side. Top plates on the gate: 0.5 dB against the follower gate load at 10.7 MHz, Rb Cc = 0.5 us} 20 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -300 0 0 {name=C5 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -330 0 0 {name=l_C5_p lab=gate_n}
+C {lab_pin.sym} 400 -270 0 0 {name=l_C5_m lab=in_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -300 0 0 {name=C6 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -330 0 0 {name=l_C6_p lab=gate_n}
+C {lab_pin.sym} 480 -270 0 0 {name=l_C6_m lab=in_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -300 0 0 {name=C7 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -330 0 0 {name=l_C7_p lab=gate_n}
+C {lab_pin.sym} 560 -270 0 0 {name=l_C7_m lab=in_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -300 0 0 {name=C8 model=cap_mim_m3_1 W=24.9 L=24.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 -330 0 0 {name=l_C8_p lab=gate_n}
+C {lab_pin.sym} 640 -270 0 0 {name=l_C8_m lab=in_n}
+T {5 pF, as C1 to C4} 420 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R1 W=0.35 L=51.03 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l_R1_p lab=vbuf}
-C {lab_pin.sym} 0 -570 0 0 {name=l_R1_m lab=gate_p}
+C {lab_pin.sym} 0 -570 0 0 {name=l_R1_m lab=bias_p}
 C {lab_pin.sym} -20 -600 0 0 {name=l_R1_b lab=vss}
-T {100 kohm: its noise at the gate is near 90 ohm against 650 ohm of RL} 20 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -600 0 0 {name=R2 W=0.5 L=154 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -630 0 0 {name=l_R2_p lab=vbuf}
-C {lab_pin.sym} 400 -570 0 0 {name=l_R2_m lab=gate_n}
-C {lab_pin.sym} 380 -600 0 0 {name=l_R2_b lab=vss}
-T {100 kohm, as R1} 420 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 -600 0 0 {name=R2 W=0.35 L=51.03 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 -630 0 0 {name=l_R2_p lab=bias_p}
+C {lab_pin.sym} 150 -570 0 0 {name=l_R2_m lab=gate_p}
+C {lab_pin.sym} 130 -600 0 0 {name=l_R2_b lab=vss}
+T {100 kohm as two series units of the kit's 0.35 um width, L trimmed for the second head. Its noise at the gate is near 90 ohm against 650 ohm of RL} 20 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -600 0 0 {name=R3 W=0.35 L=51.03 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -630 0 0 {name=l_R3_p lab=vbuf}
+C {lab_pin.sym} 400 -570 0 0 {name=l_R3_m lab=bias_n}
+C {lab_pin.sym} 380 -600 0 0 {name=l_R3_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 550 -600 0 0 {name=R4 W=0.35 L=51.03 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 550 -630 0 0 {name=l_R4_p lab=bias_n}
+C {lab_pin.sym} 550 -570 0 0 {name=l_R4_m lab=gate_n}
+C {lab_pin.sym} 530 -600 0 0 {name=l_R4_b lab=vss}
+T {100 kohm, as R1 and R2} 420 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_d lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=gate_p}
@@ -59,20 +89,4 @@ C {lab_pin.sym} 380 300 0 0 {name=l_M4_g lab=vbn}
 C {lab_pin.sym} 420 330 0 1 {name=l_M4_s lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l_M4_b lab=vss}
 T {equal to M3} 440 240 0 0 0.2 0.2 {}
-C {capa.sym} 700 -300 0 0 {name=C3 value=15f m=1}
-C {lab_pin.sym} 700 -330 0 0 {name=l_C3_p lab=gate_p}
-C {lab_pin.sym} 700 -270 0 0 {name=l_C3_m lab=vss}
-T {wire load estimate, follower gate} 720 -310 0 0 0.2 0.2 {}
-C {capa.sym} 850 -300 0 0 {name=C4 value=15f m=1}
-C {lab_pin.sym} 850 -330 0 0 {name=l_C4_p lab=gate_n}
-C {lab_pin.sym} 850 -270 0 0 {name=l_C4_m lab=vss}
-T {wire load estimate, follower gate} 870 -310 0 0 0.2 0.2 {}
-C {capa.sym} 700 0 0 0 {name=C5 value=40f m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=l_C5_p lab=out_p}
-C {lab_pin.sym} 700 30 0 0 {name=l_C5_m lab=vss}
-T {wire load estimate, route to the IF port} 720 -10 0 0 0.2 0.2 {}
-C {capa.sym} 850 0 0 0 {name=C6 value=40f m=1}
-C {lab_pin.sym} 850 -30 0 0 {name=l_C6_p lab=out_n}
-C {lab_pin.sym} 850 30 0 0 {name=l_C6_m lab=vss}
-T {wire load estimate, route to the IF port} 870 -10 0 0 0.2 0.2 {}
 T {The p-well to deep n-well junctions of M1 and M2 are not drawn here, because Magic extracts none and LVS could not match them. They stand in spice/if_buffer_wells.spice, which every bench that holds the followers includes.} -520 40 0 0 0.2 0.2 {}
