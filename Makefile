@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := quad gm_pair bias rf_input if_buffer
+DRAWN := quad gm_pair bias rf_input if_buffer lo_limiter
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,build/layout/%.spice,$(DRAWN))
 

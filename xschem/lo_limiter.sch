@@ -13,36 +13,36 @@ C {opin.sym} -600 -200 0 0 {name=p6 lab=out_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -100 0 0 {name=CCp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -130 0 0 {name=l1 lab=g1_p}
 C {lab_pin.sym} -400 -70 0 0 {name=l2 lab=in_p}
-T {0.5 pF, 30x the stage 1 gate load} -380 -60 0 0 0.2 0.2 {}
+T {0.5 pF, about 40x the stage 1 gate load} -380 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -250 -350 0 0 {name=RFp W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -250 -380 0 0 {name=l3 lab=o1_p}
 C {lab_pin.sym} -250 -320 0 0 {name=l4 lab=g1_p}
 C {lab_pin.sym} -270 -350 0 0 {name=l5 lab=vss}
 T {50 kohm self-bias, loop pole near 6 MHz} -230 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -50 -180 0 0 {name=MP1P L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -50 -180 0 0 {name=MP1P L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 -150 0 1 {name=l6 lab=o1_p}
 C {lab_pin.sym} -30 -210 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} -70 -180 0 0 {name=l8 lab=g1_p}
 C {lab_pin.sym} -30 -180 0 1 {name=l9 lab=vdd}
-T {p/n 2.5 puts the trip point at mid-supply} -10 -200 0 0 0.2 0.2 {}
+T {p/n 1.75, trip point below that of stage 2} -10 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -50 -20 0 0 {name=MN1P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 -50 0 1 {name=l10 lab=o1_p}
 C {lab_pin.sym} -30 10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -70 -20 0 0 {name=l12 lab=g1_p}
 C {lab_pin.sym} -30 -20 0 1 {name=l13 lab=vss}
-T {self-biased at its trip point near vdd/2} -10 -40 0 0 0.2 0.2 {}
+T {self-biased at its trip point, a little under vdd/2} -10 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -180 0 0 {name=MP2P L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -150 0 1 {name=l14 lab=o2_p}
 C {lab_pin.sym} 270 -210 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 230 -180 0 0 {name=l16 lab=o1_p}
 C {lab_pin.sym} 270 -180 0 1 {name=l17 lab=vdd}
-T {equal to stage 1} 290 -200 0 0 0.2 0.2 {}
+T {p/n 2.5} 290 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -20 0 0 {name=MN2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -50 0 1 {name=l18 lab=o2_p}
 C {lab_pin.sym} 270 10 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 230 -20 0 0 {name=l20 lab=o1_p}
 C {lab_pin.sym} 270 -20 0 1 {name=l21 lab=vss}
-T {same ratio as stage 1, so the same trip point keeps the duty} 290 -40 0 0 0.2 0.2 {}
+T {slices o1 above its mean, which holds the gate crossing at a weak LO} 290 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -180 0 0 {name=MP3P L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -150 0 1 {name=l22 lab=o3_p}
 C {lab_pin.sym} 570 -210 0 1 {name=l23 lab=vdd}
@@ -54,19 +54,19 @@ C {lab_pin.sym} 570 -50 0 1 {name=l26 lab=o3_p}
 C {lab_pin.sym} 570 10 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 530 -20 0 0 {name=l28 lab=o2_p}
 C {lab_pin.sym} 570 -20 0 1 {name=l29 lab=vss}
-T {taper x3.4 from stage 2, so the 106 um driver still gets sharp edges} 590 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -180 0 0 {name=MP4P L=0.15 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {taper x3.4 from stage 2, so the 94 um driver still gets sharp edges} 590 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -180 0 0 {name=MP4P L=0.15 W=84 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -150 0 1 {name=l30 lab=out_p}
 C {lab_pin.sym} 870 -210 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 830 -180 0 0 {name=l32 lab=o3_p}
 C {lab_pin.sym} 870 -180 0 1 {name=l33 lab=vdd}
-T {strong pull-up for two 40 um quad gates, rises first, so the gates cross near 0.9 vdd at tt} 890 -200 0 0 0.2 0.2 {}
+T {strong pull-up for two 40 um quad gates, rises first, so the gates cross near 0.85 vdd at tt} 890 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 -20 0 0 {name=MN4P L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -50 0 1 {name=l34 lab=out_p}
 C {lab_pin.sym} 870 10 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 830 -20 0 0 {name=l36 lab=o3_p}
 C {lab_pin.sym} 870 -20 0 1 {name=l37 lab=vss}
-T {weak pull-down (p/n 9.6), so the falling edge lags} 890 -40 0 0 0.2 0.2 {}
+T {weak pull-down (p/n 8.4), so the falling edge lags} 890 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 500 0 0 {name=CCn model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l38 lab=g1_n}
 C {lab_pin.sym} -400 530 0 0 {name=l39 lab=in_n}
@@ -74,7 +74,7 @@ C {sky130_fd_pr/res_high_po.sym} -250 250 0 0 {name=RFn W=0.35 L=50 model=res_hi
 C {lab_pin.sym} -250 220 0 0 {name=l40 lab=o1_n}
 C {lab_pin.sym} -250 280 0 0 {name=l41 lab=g1_n}
 C {lab_pin.sym} -270 250 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -50 420 0 0 {name=MP1N L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -50 420 0 0 {name=MP1N L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 450 0 1 {name=l43 lab=o1_n}
 C {lab_pin.sym} -30 390 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} -70 420 0 0 {name=l45 lab=g1_n}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 570 550 0 1 {name=l63 lab=o3_n}
 C {lab_pin.sym} 570 610 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 530 580 0 0 {name=l65 lab=o2_n}
 C {lab_pin.sym} 570 580 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=MP4N L=0.15 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 420 0 0 {name=MP4N L=0.15 W=84 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 450 0 1 {name=l67 lab=out_n}
 C {lab_pin.sym} 870 390 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 830 420 0 0 {name=l69 lab=o3_n}
@@ -114,33 +114,25 @@ C {lab_pin.sym} 870 550 0 1 {name=l71 lab=out_n}
 C {lab_pin.sym} 870 610 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 830 580 0 0 {name=l73 lab=o3_n}
 C {lab_pin.sym} 870 580 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -180 0 0 {name=MPXP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -180 0 0 {name=MPXP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=l75 lab=out_p}
 C {lab_pin.sym} 1220 -210 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 1180 -180 0 0 {name=l77 lab=out_n}
 C {lab_pin.sym} 1220 -180 0 1 {name=l78 lab=vdd}
-T {p-heavy, pulls the rising side up early} 1240 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -20 0 0 {name=MNXP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small, the latch is n-heavy} 1240 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -20 0 0 {name=MNXP L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -50 0 1 {name=l79 lab=out_p}
 C {lab_pin.sym} 1220 10 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1180 -20 0 0 {name=l81 lab=out_n}
 C {lab_pin.sym} 1220 -20 0 1 {name=l82 lab=vss}
-T {small, only aligns the edges} 1240 -40 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -100 0 0 {name=CWp value=20f m=1}
-C {lab_pin.sym} 1500 -130 0 0 {name=l83 lab=out_p}
-C {lab_pin.sym} 1500 -70 0 0 {name=l84 lab=vss}
-T {wire load estimate, route to the quad gates} 1520 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MPXN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pulls the falling gate down against the skew, hardest where the overlap is longest (ss_cold), so the duty stays under 53 %} 1240 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MPXN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l85 lab=out_n}
 C {lab_pin.sym} 1220 390 0 1 {name=l86 lab=vdd}
 C {lab_pin.sym} 1180 420 0 0 {name=l87 lab=out_p}
 C {lab_pin.sym} 1220 420 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=MNXN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 580 0 0 {name=MNXN L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 550 0 1 {name=l89 lab=out_n}
 C {lab_pin.sym} 1220 610 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1180 580 0 0 {name=l91 lab=out_p}
 C {lab_pin.sym} 1220 580 0 1 {name=l92 lab=vss}
-C {capa.sym} 1500 500 0 0 {name=CWn value=20f m=1}
-C {lab_pin.sym} 1500 470 0 0 {name=l93 lab=out_n}
-C {lab_pin.sym} 1500 530 0 0 {name=l94 lab=vss}
-T {wire load estimate, route to the quad gates} 1520 490 0 0 0.2 0.2 {}
