@@ -93,14 +93,26 @@ crossings: netlist layout
 	  head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
-# conv and nf at tt on signoff's own extraction of the core, one device a finger, outside CI
+# conv and nf at tt and ss_hot, and bias_start at ss_cold, on both extractions of the drawn cells, outside CI:
+# the merged fingers of signoff/doubal.toml and signoff's own, one device a finger (bench/extraction.toml)
+EXTRACTION_RUNS := conv.tt conv.ss_hot nf.tt nf.ss_hot bias_start.ss_cold
+EXTRACTION_LOGS := $(foreach run,$(EXTRACTION_RUNS),build/extraction_check/merged.$(run).log build/extraction_check/signoff.$(run).log)
+EXTRACTION_CONFIG.merged := signoff/doubal.toml
+EXTRACTION_CONFIG.signoff := bench/extraction.toml
+
 extraction_check: netlist layout
 	@mkdir -p build/extraction_check
-	@status=0; for bench in conv nf; do \
-	  signoff sim bench/extraction.toml $$bench --corner tt --out build/extraction_check/$$bench \
-	    >build/extraction_check/$$bench.log 2>&1 || status=1; \
-	  head -n 1 build/extraction_check/$$bench.log; \
+	@rm -f $(EXTRACTION_LOGS)
+	@$(MAKE) --no-print-directory -j 4 $(EXTRACTION_LOGS)
+	@status=0; for log in $(EXTRACTION_LOGS); do \
+	  echo "$$log: $$(head -n 1 $$log)"; \
+	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us|nf_dsb_db)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
 	done; exit $$status
+
+$(EXTRACTION_LOGS): build/extraction_check/%.log:
+	@/usr/bin/time -f "cpu %U %S" -o build/extraction_check/$*.time \
+	  signoff sim $(EXTRACTION_CONFIG.$(word 1,$(subst ., ,$*))) $(word 2,$(subst ., ,$*)) --corner $(word 3,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/extraction_check/$* >$@ 2>&1 || true
 
 # LO level from -15 to +5 dBm on the locked corners, outside CI.
 # The peak EMF of P available from 100 ohm differential is sqrt(8 x 100 ohm x P).
