@@ -22,17 +22,20 @@ icurr 0 xlim.o1_p dc 0 ac 0
 
 .control
 op
-let rfeed = @r.xlim.xrfp.rhead[resistance]+@r.xlim.xrfp.rbody[resistance]
 
 * voltage injection: v_forward = v(o1_p) + rfeed x 1 A, v_return = v(o1_p)
 ac dec 40 10k 10g
-let tv = -v(xlim.o1_p)/(v(xlim.o1_p)+op1.rfeed)
+
+* RFp from the same run: at 10 kHz the 1 A returns from g1_p through RFp alone, because CCp is
+* near 30 Mohm there. The drawn cell's resistor is another kit model with other inner names.
+let rfeed = real(v(xlim.g1_p)[0] - v(xlim.o1_p)[0])
+let tv = -v(xlim.o1_p)/(v(xlim.o1_p)+rfeed)
 
 * current injection: i_forward into the resistor, the rest returns through the inverter
 alter @ivolt[acmag] = 0
 alter @icurr[acmag] = 1
 ac dec 40 10k 10g
-let iforward = (v(xlim.o1_p)-v(xlim.g1_p))/op1.rfeed
+let iforward = (v(xlim.o1_p)-v(xlim.g1_p))/ac1.rfeed
 let ti = (1-iforward)/iforward
 
 let loop = (ac1.tv*ti-1)/(ac1.tv+ti+2)
@@ -50,5 +53,7 @@ let loop_gain_db = db(loop_mag[0])
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&loop_gain_db"
+let rfeed_kohm = ac1.rfeed/1000
+echo "rfeed_kohm = $&rfeed_kohm"
 .endc
 .end
