@@ -102,3 +102,28 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - The project's own extraction merges the fingers back into the schematic's devices (layout/merge_fingers.py), and signoff holds it to the schematic and to Magic's capacitance. conv runs the -18 dBm level itself and prints compression_db, so the compression bench is gone. lo_start ends 100 LO periods after its 2 us limit. ``.ci/run`` prints its wall time, its CPU minutes and those of each configuration.
      - ``.ci/run`` on a clean clone of de8241c printed 60.0 CPU minutes in all (10.8 minutes on 8 cores), 58.4 of them for signoff/doubal.toml with its faults and 0.4 for the two cells' configurations, against the plan's lines of 90 and 10. The README keeps the table. doc/core_extraction.md compares conv and nf at tt on both extractions (0.001 and 0.011 dB apart).
+   * - D2
+     - bias_start read 1.75 us at ss_cold against the 2 us row with the bias as a schematic with estimated wire loads, so the drawn wiring on its slow nodes could take the row over.
+     - serious
+     - The bias is drawn and simulated from its merged extraction. The settling was worked toward 1.5 us at every corner, and what sets it is written down.
+     - bias_start on the extracted bias at every corner in the CI run. The drawn bias reads 1.81 us at ss_cold, so the 1.5 us target is missed and stays in signoff/pending: the Gm gates' RC behind a late start-up sets it, and three recorded attempts are in doc/failures/bias-settling-drawn.md. The locked 2 us row holds.
+   * - E5
+     - The kit's Magic rules extract no p-well to deep n-well junction, so ``if_buffer`` with D1 and D2 in its schematic could never match its layout, and dropping them would also drop the junction that once stalled the supply ramp.
+     - serious
+     - The junctions left the compared schematic. They stand in ``spice/if_buffer_wells.spice`` (subcircuit ``if_buffer_wells``), at the drawn wells' area and perimeter, and every bench that holds the followers instantiates it: conv, nf, offset, the model bench, bias_start, two_tone and the cell's own bench. lo_start and lo_loop hold no follower.
+     - LVS of ``if_buffer`` in signoff/if_buffer.toml, and bias_start at every corner with the junctions in (CI run).
+   * - G3
+     - Junctions placed in spice/doubal.spice, the level above ``if_buffer``, would leave the macro's LVS two devices short.
+     - serious
+     - spice/doubal.spice stays cells only. The junctions live in the simulation-only file of E5, which no compared netlist includes.
+     - The macro's LVS, once the macro is drawn (signoff/pending, doubal_top). Today a grep of spice/doubal.spice finds no diode.
+   * - F1
+     - The pending row ``signoff_schematic_include`` blamed signoff for dropping the kit's pw2dn cards from a schematic run, while its ``[spice] include`` key serves that need.
+     - serious
+     - The two kit cards (the plain noresistor card and the RF card) are in ``[spice] include`` of every configuration that simulates the followers, and the row left signoff/pending. The corner library lacks the RF card's two multipliers, so the simulation-only file sets them.
+     - ``signoff sim signoff/doubal.toml bias_start --corner tt --schematic --samples 0`` ran and read 1.4025 us. A configuration that listed each card twice made ngspice stop with a syntax error in the card's parameters, so a card included twice voids the run and can't change a figure silently.
+   * - H1
+     - bench/nf.py and bench/model.py built the LO from a constant, so ``--at lo_emf`` reached neither and nf printed the -5 dBm figure under any level.
+     - serious
+     - Both benches take the LO level from ``SIGNOFF_LO_EMF``, the variable that signoff sets for ``--at lo_emf``, and stop on a value that is not a positive number under 10 V. ``make lo_range`` runs nf with lo_start and conv.
+     - tests/test_lo_level.py: a changed level reaches the decks of both benches, and five garbled values (text, empty, nan, negative, zero) fail.

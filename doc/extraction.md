@@ -1,25 +1,40 @@
-# Core extraction
+# Cell extraction
 
-Every whole-mixer bench simulates the drawn core (`gm_pair` and `quad`) from the project's own extraction. `layout/extract.tcl` flattens each cell in Magic and extracts it with its wiring capacitance, one transistor a finger. `layout/merge_fingers.py` then joins the parallel fingers of each device into one instance with the schematic's W and nf, sums each net's junction area and perimeter over the fingers, drops the dummies (every terminal on one net) and names the inner nets and the devices as the schematic does (`src_p`, `tail`, `load_p`, `XM1`). The capacitors are kept as Magic found them. `make layout` writes the result to `build/layout/gm_pair.spice` and `build/layout/quad.spice`, and signoff/doubal.toml names them as each cell's `extracted` netlist, so signoff holds them to the schematic and to at least half of Magic's capacitance in every run.
+Every whole-mixer bench simulates all six cells from the project's own extraction. `layout/extract.tcl` flattens a cell in Magic and extracts it with its wiring capacitance, one transistor a finger. `layout/merge_fingers.py` then joins the parallel fingers of each transistor into one instance with the schematic's W and nf, sums each net's junction area and perimeter over the fingers, drops the dummies (every terminal on one net), pairs each resistor unit and MIM unit with its schematic device, and names the inner nets and the devices as the schematic does (`src_p`, `core_n`, `XMREF`). The capacitors are kept as Magic found them. `make layout` writes the result to `build/layout/CELL.spice`, and signoff/doubal.toml names it as each cell's `extracted` netlist, so signoff holds it to the schematic and to at least half of Magic's capacitance in every run.
 
-The merge changes the simulation, not the circuit. signoff's own extraction writes one transistor a finger, 120 instances for `gm_pair` (with its dummies) against 9 in the schematic, and each instance carries its own model evaluation. The merged `gm_pair` has 9 devices and 39 wiring capacitors, the merged `quad` 8 devices and 33 capacitors. The kit's mismatch goes as 1/sqrt(L W) with W summed over the fingers, so a merged device keeps the spread of the drawn one.
+The merge changes the simulation, not the circuit. signoff's own extraction writes one transistor a finger (120 instances for `gm_pair` with its dummies, against 9 in the schematic), and each instance carries its own model evaluation. The kit's mismatch goes as 1/sqrt(L W) with W summed over the fingers, so a merged device keeps the spread of the drawn one. Because the merged devices keep the schematic's names, the benches' probes of inner devices (MREF and MST of `bias`, the sinks M3 and M4 of `if_buffer`) work on the extracted cells too.
+
+| Cell | Devices after the merge | Wiring capacitors |
+|---|---|---|
+| bias | 45 | 155 |
+| rf_input | 14 | 14 |
+| gm_pair | 9 | 39 |
+| quad | 8 | 33 |
+| lo_limiter | 24 | 55 |
+| if_buffer | 18 | 37 |
+
+Magic reports about 4.5 % of extra capacitance across each MIM unit, on top of the device itself, from the top metal's fringe over the bottom plate (456 fF a side across Cin, 233 fF across each coupling cap of `if_buffer`). It is kept, since both extractions carry it.
 
 ## Against signoff's extraction
 
-We ran conv and nf once at tt on both netlists, with the work tree of commit b2cee83. The merged netlist came from `signoff sim signoff/doubal.toml conv --corner tt` (and `nf`), and signoff's own from `signoff sim bench/extraction.toml conv --corner tt` (and `nf`), which `make extraction_check` repeats. Both run the same decks with the other four cells as schematic netlists.
+`make extraction_check` runs conv and nf at tt and ss_hot and bias_start at ss_cold on both netlists: the merged one through signoff/doubal.toml and signoff's own, one device a finger, through bench/extraction.toml. In the second, `bias` and `if_buffer` stay merged, because conv and bias_start probe their devices by name and signoff's extraction renumbers them. So the comparison covers the merge of `gm_pair`, `quad`, `rf_input` and `lo_limiter`. It was run once on the work tree of commit b6dc89a with all six cells drawn.
 
-| Figure at tt | Merged fingers | signoff's extraction | Difference |
-|---|---|---|---|
-| Conversion gain at -40 dBm (dB, conv) | 7.4464 | 7.4473 | 0.0009 |
-| Conversion gain at -18 dBm (dB, conv) | 7.2579 | 7.2589 | 0.0010 |
-| Compression (dB, conv) | 0.1886 | 0.1884 | 0.0002 |
-| Least Gm drain margin, -40 dBm (V, conv) | 0.4202 | 0.4208 | 0.0005 |
-| DSB noise figure estimate (dB, nf) | 9.062 | 9.051 | 0.011 |
-| CPU time of conv, both levels (s) | 125 | 467 | |
-| CPU time of nf (s) | 32 | 193 | |
+| Figure | Corner | Merged fingers | signoff's extraction | Difference |
+|---|---|---|---|---|
+| Conversion gain at -40 dBm (dB, conv) | tt | 7.4146 | 7.4155 | 0.0009 |
+| Conversion gain at -18 dBm (dB, conv) | tt | 7.2232 | 7.2243 | 0.0011 |
+| Least Gm drain margin, -40 dBm (V, conv) | tt | 0.4077 | 0.4084 | 0.0007 |
+| Conversion gain at -40 dBm (dB, conv) | ss_hot | 7.5438 | 7.5358 | 0.0080 |
+| Compression (dB, conv) | ss_hot | 0.1772 | 0.1741 | 0.0031 |
+| Least Gm drain margin, -40 dBm (V, conv) | ss_hot | 0.1531 | 0.1530 | 0.0001 |
+| DSB noise figure estimate (dB, nf) | tt | 8.8885 | 8.8769 | 0.0116 |
+| DSB noise figure estimate (dB, nf) | ss_hot | 9.1787 | 9.1686 | 0.0101 |
+| Bias settling (us, bias_start) | ss_cold | 1.8525 | 1.8525 | 0 |
 
-The gain agrees within 0.001 dB and the noise estimate within 0.011 dB, against the 0.1 dB and 0.2 dB that we allow. conv runs 3.7 times faster and nf 6 times faster on the merged netlist.
+Every figure agrees well inside what we allow (0.1 dB of gain, 0.2 dB of noise figure, 0.05 us of settling). The CPU times of these runs, taken with eight other simulations sharing the machine, were 191 s against 749 s for conv at tt and 76 s against 602 s for nf at tt, so the merged netlist runs about four times faster in conv and eight times in nf.
+
+The merged `bias` and `if_buffer` were checked through their own configurations, with a scratch copy of each that names the merged netlist as `extracted`. The copy of signoff/if_buffer.toml (and of signoff/rf_input.toml) read the cell's gain within 0.003 dB of signoff's extraction at the four corners. The copy of signoff/bias.toml read the quad current reference as 0.5731, 0.5338, 0.7462 and 0.6401 mA at tt, ss_cold, ss_hot and ff_hot, against 0.5731, 0.5296, 0.7398 and 0.6444 mA on signoff's extraction, within 0.9 %.
 
 ## Limits
 
-The comparison was run at tt only. The other corners were not compared, and neither were offset, the model bench and lo_start. A layout change that joins two nets inside a cell (the planted `re_short` does) still merges, because the match follows the schematic of the same copy. A layout device with no counterpart in the schematic, or a W that differs, stops `make layout`. The planted quad gate fault therefore builds only the GDS, which is all that LVS in signoff/quad.toml reads.
+The bias_start comparison runs on the merged `bias` and `if_buffer` on both sides, so it tests only the other cells' extraction. Offset, the model bench, lo_start and lo_loop were not compared. A layout change that joins two nets inside a cell (the planted `re_short` does) still merges, because the match follows the schematic of the same copy. A layout device with no counterpart in the schematic, or a W or L that differs, stops `make layout`. The planted quad gate fault therefore builds only the GDS, which is all that LVS in signoff/quad.toml reads.

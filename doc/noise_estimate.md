@@ -1,6 +1,6 @@
 # Noise figure estimate
 
-ngspice has no periodic steady-state noise analysis, so we estimate the DSB noise figure of the mixer from frozen LO phases. The LO period is cut into K = 64 uniform phases. At each phase the quad gates are held at the voltages that the limiter gives them at that instant, and the rest of the circuit is then an ordinary linear network. Its ac transfer and its noise at 10.7 MHz, averaged over the phases, give the time-averaged noise of the cyclostationary output, as in "Noise in Current-Commutating CMOS Mixers" (Terrovitis and Meyer), section V-A, and the first Fourier coefficient of the transfer gives the conversion gain, as in section IV of the same paper and the "Periodically Time-Varying Systems" and "Mixer Conversion Gain" slides of the "RF Mixer Design" lecture notes (Niknejad and Shana'a).
+ngspice has no periodic steady-state noise analysis, so we estimate the DSB noise figure of the mixer from frozen LO phases. The LO period is cut into K = 256 uniform phases. At each phase the quad gates are held at the voltages that the limiter gives them at that instant, and the rest of the circuit is then an ordinary linear network. Its ac transfer and its noise at 10.7 MHz, averaged over the phases, give the time-averaged noise of the cyclostationary output, as in "Noise in Current-Commutating CMOS Mixers" (Terrovitis and Meyer), section V-A, and the first Fourier coefficient of the transfer gives the conversion gain, as in section IV of the same paper and the "Periodically Time-Varying Systems" and "Mixer Conversion Gain" slides of the "RF Mixer Design" lecture notes (Niknejad and Shana'a).
 
 The bench is `bench/nf.py`, a command bench that signoff runs once per corner. The math lives in `bench/nf_estimate.py`, which runs no simulator and is covered by `tests/test_nf_estimate.py`.
 
@@ -8,11 +8,11 @@ The bench is `bench/nf.py`, a command bench that signoff runs once per corner. T
 
 Three ngspice runs are made, each with the corner's header and the leaf netlists.
 
-1. A transient of the whole mixer (`doubal`) with the conv fixture: a -40 dBm tone at 433.92 MHz from 200 ohm differential, the LO at 423.22 MHz and -5 dBm from 100 ohm differential, 1 kohm in parallel with 2 pF at the IF, and a 0.2 ohm supply resistance. After 0.3 us it takes the IF amplitude over four IF periods (the transient gain), the quad gate voltages `lo_gate_p` and `lo_gate_n` at the 64 phases of the last LO period, and the mean Gm drain voltage.
+1. A transient of the whole mixer (`doubal`) with the conv fixture: a -40 dBm tone at 433.92 MHz from 200 ohm differential, the LO at 423.22 MHz and -5 dBm from 100 ohm differential, 1 kohm in parallel with 2 pF at the IF, and a 0.2 ohm supply resistance. After 0.3 us it takes the IF amplitude over four IF periods (the transient gain), the quad gate voltages `lo_gate_p` and `lo_gate_n` at the 256 phases of the last LO period, and the mean Gm drain voltage.
 2. A noise run of `bias`, `rf_input` and `gm_pair` alone, with the Gm drains held at that mean voltage by 0 V sources. It gives the density of every generator in the differential Gm drain current at 10.7 MHz and at 433.92 MHz.
-3. One ngspice session for all 64 phases. The top level is copied without the limiter, and two DC sources drive the quad gates. A `.control` loop alters the two sources and runs `op`, an ac analysis from the RF EMF to `if_p - if_n` and a noise analysis at 10.7 MHz with one point per summary, which keeps the contribution of each generator.
+3. One ngspice session for all 256 phases. The top level is copied without the limiter, and two DC sources drive the quad gates. A `.control` loop alters the two sources and runs `op`, an ac analysis from the RF EMF to `if_p - if_n` and a noise analysis at 10.7 MHz with one point per summary, which keeps the contribution of each generator.
 
-The models are loaded once per run, so the 64 phases took about 4 s in the bench's first run at tt on the schematic netlists. The transient took most of the 70 s that the corner needed.
+The models are loaded once per run. With every cell extracted, a corner takes about 80 s of CPU, of which the 256 phases take about 40 s and the transient most of the rest. The follower junctions of `spice/if_buffer_wells.spice` sit in every run and count with the `if_buffer` group. The LO level comes from `--at lo_emf` (signoff passes it as `SIGNOFF_LO_EMF`), and the phase count and a grid offset from `--at nf_phases` and `--at nf_shift`, which only the convergence runs below set.
 
 ## Gain and noise factor
 
@@ -36,6 +36,34 @@ A frozen phase evaluates every generator at 10.7 MHz. In the real mixer the gene
 Every generator in `rf_input`, `gm_pair` and `bias` is therefore scaled by r_g, the ratio of its density at the Gm output at 433.92 MHz to that at 10.7 MHz, both from run 2. Generators in the quad and after it keep r_g = 1. A generator that reaches the Gm output at neither frequency (below 1e-9 of the total, as for the tail and bias devices, whose noise is common mode) also keeps r_g = 1. The bench prints both the corrected and the uncorrected estimate.
 
 The source is not scaled, because the signal takes exactly its path, so a change of the input network between 10.7 MHz and 433.92 MHz moves signal and source noise alike. The bench log shows the source's own ratio as a check. It was 1.003 in that first run at tt on the schematic netlists.
+
+## Phase grid
+
+An LO edge at the quad gates lasts 45 to 75 ps, and the quad's noise peaks while the gates cross, so the grid must be fine enough that where it falls on the edges no longer matters. `make nf_grid` runs nf at tt and ff_hot with 64, 128, 256 and 512 phases, each on the grid as drawn and on the grid shifted by half a step. It was run once on the work tree of commit b6dc89a, with all six cells drawn and extracted.
+
+| Phases | Step (ps) | tt, no shift | tt, half a step | Difference | ff_hot, no shift | ff_hot, half a step | Difference |
+|---|---|---|---|---|---|---|---|
+| 64 | 36.9 | 8.8850 | 8.8874 | 0.002 | 9.3072 | 9.3209 | 0.014 |
+| 128 | 18.5 | 8.8862 | 8.8909 | 0.005 | 9.3140 | 9.3238 | 0.010 |
+| 256 | 9.2 | 8.8885 | 8.9375 | 0.049 | 9.3189 | 9.3292 | 0.010 |
+| 512 | 4.6 | 8.9131 | 8.9144 | 0.001 | 9.3240 | 9.3233 | 0.001 |
+
+Figures are nf_dsb_db in dB. The row runs 256 phases, the count at which half a step of shift moves the figure by less than 0.05 dB at both corners, though only just at tt. At 512 phases the figure has settled to 0.001 dB, and the 256-phase row at tt reads 0.025 dB under it, which is the size of the grid's error that remains. We kept 256 because 512 phases add about 40 s of CPU a corner to the CI run. Note that the small differences at 64 phases are luck, not convergence: in an earlier run of the same target on a work tree with only the core drawn (the other cells as schematics, some of them already without their wire-load estimates), 64 phases read 8.968 and 8.863 dB at tt without and with the shift, and 256 read 8.887 and 8.890 dB.
+
+## Check against the source's folding
+
+The source term is the one part of the estimate that a transient can check end to end. `make noise_bands` runs conv at tt with the RF tone moved onto each odd LO harmonic band, f_rf = k f_LO +/- 10.7 MHz for k = 1 to 11, which gives the gain with which source noise from each band reaches the IF. It was run once on the tree of commit 16340b9.
+
+| k | Upper band (dB) | Lower band (dB) | Under an ideal switch's 1/k (dB) |
+|---|---|---|---|
+| 1 | 7.446 | 7.455 | |
+| 3 | -2.447 | -2.422 | 0.34 |
+| 5 | -7.514 | -7.483 | 0.97 |
+| 7 | -11.263 | -11.228 | 1.79 |
+| 9 | -14.373 | -14.332 | 2.72 |
+| 11 | -17.085 | -17.031 | 3.68 |
+
+The even bands and the IF itself stay far below. The bands through k = 11 carry 1.158 times the power of the fundamental pair, a little more with the tail beyond. The estimator at 256 phases (run at tt on commit b6dc89a) gives a first-harmonic share of 0.8169, so its source term is 1/0.8169 = 1.224 referred to Gc, and 1.310 in the row's form, which refers the frozen noise to the transient gain (Gc 7.704 dB against 7.409 dB). The row's form therefore overstates the source term by about 0.15 of F = 7.23, or 0.09 dB of the figure. That is on the safe side, and it comes from the input network and the Gm gate capacitance, which roll the higher bands off where the estimate counts them at the ideal switch's weight.
 
 ## Figures
 
