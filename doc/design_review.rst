@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4, E6 (the I/Q variant), F2, F3 and G1, G2, G4 to G8 (the macro and power-down) belong to parts not built yet and stand in signoff/pending under those parts. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - bias_start read 1.75 us at ss_cold against the 2 us row with the bias as a schematic with estimated wire loads, so the drawn wiring on its slow nodes could take the row over.
      - serious
      - The bias is drawn and simulated from its merged extraction. The settling was worked toward 1.5 us at every corner, and what sets it is written down.
-     - bias_start on the extracted bias at every corner in the CI run. The drawn bias reads 1.81 us at ss_cold, so the 1.5 us target is missed and stays in signoff/pending: the Gm gates' RC behind a late start-up sets it, and three recorded attempts are in doc/failures/bias-settling-drawn.md. The locked 2 us row holds.
+     - bias_start on the extracted bias at every corner in the CI run. The drawn bias reads 1.85 us at ss_cold with every cell drawn, so the 1.5 us target is missed and stays in signoff/pending: the Gm gates' RC behind a late start-up sets it, and three recorded attempts are in doc/failures/bias-settling-drawn.md. The locked 2 us row holds.
    * - E5
      - The kit's Magic rules extract no p-well to deep n-well junction, so ``if_buffer`` with D1 and D2 in its schematic could never match its layout, and dropping them would also drop the junction that once stalled the supply ramp.
      - serious
@@ -127,3 +127,23 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - Both benches take the LO level from ``SIGNOFF_LO_EMF``, the variable that signoff sets for ``--at lo_emf``, and stop on a value that is not a positive number under 10 V. ``make lo_range`` runs nf with lo_start and conv.
      - tests/test_lo_level.py: a changed level reaches the decks of both benches, and five garbled values (text, empty, nan, negative, zero) fail.
+   * - F4
+     - The skewed stages that hold the LO crossing high also put the duty at 53.6 % at ss_cold, and with a mismatch sigma of 0.4 % the 55 % bound of lo_settle was 3.5 sigma away.
+     - serious
+     - The limiter was resized before it was drawn (MP1 3.5, MP4 84 nf 14, a latch of MPX 2 and MNX 5), which brought the nominal duty to 51.8 to 52.8 % over the corners with the crossing at 0.83 vdd or above.
+     - lo_start at ss_cold with 30 samples, run once outside CI: nominal 52.79 %, but a sigma of 0.71 %, 3.0 sigma from 55 %. The spread grew, so the margin is open in signoff/pending, and doc/failures/lo-duty-crossing-trade.md gives the trade with its attempts.
+   * - H2
+     - With 64 frozen phases an LO edge at the quad gates held one or two phases, and the quad's noise, which peaks at the crossings, was sampled by where the grid fell. At tt the figure moved by 0.19 dB with the grid's offset.
+     - serious
+     - The estimate runs 256 phases, the count at which half a step of offset moves the figure by less than 0.05 dB at tt and ff_hot. The phase count and the offset can be set with ``--at nf_phases`` and ``--at nf_shift``.
+     - ``make nf_grid`` at tt and ff_hot, 64 to 512 phases at two offsets, recorded in doc/noise_estimate.md: 0.049 and 0.010 dB at 256 phases, 0.001 dB at 512. The row at tt reads 0.025 dB under the 512-phase figure.
+   * - H3
+     - The source term is the one part of the estimate that a transient can check end to end, and it had not been checked.
+     - minor
+     - None needed. ``make noise_bands`` runs conv at tt with the RF on the odd LO harmonic bands up to k = 11.
+     - doc/noise_estimate.md: the bands carry 1.158 times the fundamental pair, against 1.310 in the row's form of the estimate, so the row overstates the source term by 0.09 dB, on the safe side.
+   * - H4
+     - At -15 dBm the quad gate crossing fell to 0.675 vdd at ss_cold and the Gm drain margin under the -18 dBm tone to 0.032 V at ss_hot.
+     - minor
+     - The datasheet gives the LO range from ``make lo_range``, which runs lo_start, conv and nf at -15, -10, 0 and +5 dBm: every row holds over the whole range, and the crossing holds its 0.75 vdd target from -10 dBm up.
+     - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (open in signoff/pending) and the drain margin 0.035 V at ss_hot.

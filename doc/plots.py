@@ -74,7 +74,7 @@ def if_spectrum(folder, out):
     axes.set_xscale("log")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("IF output (dBV peak)")
-    axes.set_title("IF spectrum at tt, -40 dBm RF (core extracted, model bench)", fontsize=9)
+    axes.set_title("IF spectrum at tt, -40 dBm RF (all cells extracted, model bench)", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     save(figure, out / "if_spectrum.png")
 
@@ -91,7 +91,7 @@ def gain_and_noise(folder, out):
     axes.axhline(14, color="C1", ls="--", lw=0.8)
     axes.set_xticks(position, CORNERS)
     axes.set_ylabel("dB")
-    axes.set_title("Gain (min 4 dB) and NF estimate (max 14 dB), core extracted", fontsize=9)
+    axes.set_title("Gain (min 4 dB) and NF estimate (max 14 dB), all cells extracted", fontsize=9)
     axes.legend(fontsize=8, loc="center right")
     save(figure, out / "gain_noise_corners.png")
 
@@ -110,7 +110,7 @@ def lo_at_the_quad(folder, out):
     steering.plot(1e9 * (time[shown] - start), np.real(plot["steering"])[shown], "k:", lw=0.8, label="steering")
     steering.set_ylabel("quad steering (-1 to 1)")
     axes.legend(fontsize=8, loc="lower left")
-    axes.set_title("LO at the quad gates at tt (core extracted, model bench)", fontsize=9)
+    axes.set_title("LO at the quad gates at tt (all cells extracted, model bench)", fontsize=9)
     save(figure, out / "lo_gates.png")
 
 
@@ -127,7 +127,7 @@ def noise_shares(folder, out):
         axes.bar(CORNERS, height, bottom=bottom, label=group)
         bottom += height
     axes.set_ylabel("share of output noise (%)")
-    axes.set_title("Noise shares of the NF estimate (core extracted, nf bench)", fontsize=9)
+    axes.set_title("Noise shares of the NF estimate (all cells extracted, nf bench)", fontsize=9)
     axes.legend(fontsize=7, ncol=3, loc="lower center")
     save(figure, out / "noise_shares.png")
 

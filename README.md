@@ -28,55 +28,64 @@ The datasheet for an integrator, with pins, electrical characteristics over the 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit de8241c with an empty HOME (8 cores), whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS. The drawn core (`gm_pair` and `quad`) is simulated from its extracted layout, with Magic's wiring capacitance, in every bench of the whole mixer. That netlist is the project's own extraction, in which the fingers of each device are merged back into one device of the schematic's W and nf (doc/core_extraction.md, where conv and nf at tt agree with signoff's own extraction within 0.001 and 0.011 dB). The other cells (`bias`, `rf_input`, `lo_limiter`, `if_buffer`) are schematic netlists with junction areas and estimated wire loads. The model rows come from the real-number SystemVerilog model, whose parameters the model bench fits at each corner from block runs on the same netlists. The noise figure is a frozen-phase estimate, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
+Every figure below comes from one `.ci/run` on a clean clone of commit 7336ed2 with an empty HOME (8 cores), whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS. All six cells are drawn, and every bench of the whole mixer simulates each of them from its extracted layout, with Magic's wiring capacitance. That netlist is the project's own extraction, in which the fingers of each device are merged back into one device of the schematic's W and nf (doc/extraction.md, where gain, NF and bias settling agree with signoff's own extraction within 0.008 dB, 0.012 dB and 0 us at tt, ss_hot and ss_cold). The p-well junctions of the followers, which Magic does not extract, are added from `spice/if_buffer_wells.spice` at the drawn wells' area and perimeter. The model rows come from the real-number SystemVerilog model, whose parameters the model bench fits at each corner from block runs on the same netlists. The noise figure is a frozen-phase estimate over 256 phases, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Extracted cells | Bench |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, source EMF to IF load (dB) | at least 4 | 7.45 | 7.24 | 7.57 | 7.41 | gm_pair, quad | conv |
-| Supply power with the LO running (mW) | at most 12, tt | 8.91 | 6.03 | 12.02 | 13.44 | gm_pair, quad | conv |
-| DSB noise figure estimate (dB) | at most 14 (11 at tt, stretch) | 9.06 | 8.14 | 9.11 | 9.31 | gm_pair, quad | nf |
-| IF output offset sigma, 30 mismatch samples (mV) | at most 10 | 4.10 |  |  |  | gm_pair, quad | offset |
-| Bias settling after a 1 us supply ramp (us) | at most 2 | 1.41 | 1.75 | 1.38 | 1.16 | gm_pair, quad | bias_start |
-| Bias reference current, least of three starts (uA) | at least 1 | 25.5 | 17.0 | 37.4 | 37.6 | gm_pair, quad | bias_start |
-| LO limiter settling to full swing and 45 to 55 % duty (us) | at most 2 | 0.90 | 0.90 | 0.90 | 0.90 | quad | lo_start |
-| Phase margin of the self-biased limiter stage (deg) | at least 60 | 91.4 | 89.7 | 85.9 | 93.0 | quad | lo_loop |
-| Compression, gain at -40 dBm less gain at -18 dBm (dB) | at most 1 (own row) | 0.19 | 0.31 | 0.18 | 0.13 | gm_pair, quad | conv |
-| Least Gm drain margin above Vdsat, -40 dBm (V) | at least 0.1 (own row) | 0.420 | 0.409 | 0.157 | 0.390 | gm_pair, quad | conv |
-| LO settling in each of 30 mismatch samples (us) | at most 2 (own row) | 0.90 |  |  |  | quad | lo_start |
-| IIP3 on the model, two tones 200 kHz apart (dBm) | at least -8 | 0.99 | -1.01 | 0.49 | 2.32 | model fitted on gm_pair, quad | model |
-| Model gain against the transistors (dB) | at most 0.5 | 0.25 | 0.24 | 0.16 | 0.27 | model and gm_pair, quad | model |
+| Conversion gain, source EMF to IF load (dB) | at least 4 | 7.41 | 7.20 | 7.54 | 7.38 | all six | conv |
+| Supply power with the LO running (mW) | at most 12, tt | 9.13 | 6.29 | 12.14 | 13.56 | all six | conv |
+| DSB noise figure estimate (dB) | at most 14 (11 at tt, stretch) | 8.89 | 8.18 | 9.18 | 9.32 | all six | nf |
+| IF output offset sigma, 30 mismatch samples (mV) | at most 10 | 4.37 |  |  |  | all six | offset |
+| Bias settling after a 1 us supply ramp (us) | at most 2 | 1.49 | 1.85 | 1.47 | 1.23 | all but lo_limiter | bias_start |
+| Bias reference current, least of three starts (uA) | at least 1 | 25.3 | 16.9 | 37.1 | 37.3 | all but lo_limiter | bias_start |
+| LO limiter settling to full swing and 45 to 55 % duty (us) | at most 2 | 0.90 | 0.90 | 0.90 | 0.90 | lo_limiter, quad | lo_start |
+| Phase margin of the self-biased limiter stage (deg) | at least 60 | 87.6 | 83.5 | 82.7 | 92.5 | lo_limiter, quad | lo_loop |
+| Compression, gain at -40 dBm less gain at -18 dBm (dB) | at most 1 (own row) | 0.19 | 0.31 | 0.18 | 0.13 | all six | conv |
+| Least Gm drain margin above Vdsat, -40 dBm (V) | at least 0.1 (own row) | 0.408 | 0.396 | 0.153 | 0.387 | all six | conv |
+| LO settling in each of 30 mismatch samples (us) | at most 2 (own row) | 0.90 |  |  |  | lo_limiter, quad | lo_start |
+| IIP3 on the model, two tones 200 kHz apart (dBm) | at least -8 | 0.91 | -1.09 | 0.58 | 2.27 | model fitted on all six | model |
+| Model gain against the transistors (dB) | at most 0.5 | 0.25 | 0.23 | 0.16 | 0.28 | model and all six | model |
 
-Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The rows gm_drain_margin, compression and lo_duty_mismatch are our own. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp, and their duty of out_p spans 51.5 to 52.9 %. The offset sigma reads 4.10 mV against 3.86 mV at the release: a merged device takes one mismatch draw where each finger took its own, so the 30 fixed-seed samples are a different draw of the same spread.
+Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The rows gm_drain_margin, compression and lo_duty_mismatch are our own. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp. Bias settling meets its 2 us row, but misses the 1.5 us that the drawn bias aimed for at ss_cold (doc/failures/bias-settling-drawn.md).
 
 Design figures of the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Extracted cells |
 |---|---|---|---|---|---|
-| Quad gate crossing, fraction of vdd (conv) | 0.909 | 0.969 | 0.833 | 0.788 | gm_pair, quad |
-| Least quad current between LO edges, -40 dBm (mA, conv) | 0.481 | 0.441 | 0.637 | 0.503 | gm_pair, quad |
-| Least quad current between LO edges, -18 dBm (mA, conv) | 0.120 | 0.128 | 0.235 | 0.153 | gm_pair, quad |
-| Least Gm drain margin above Vdsat, -18 dBm (V, conv) | 0.323 | 0.321 | 0.055 | 0.275 | gm_pair, quad |
-| Sink headroom above Vdsat (V, conv) | 0.407 | 0.299 | 0.489 | 0.521 | gm_pair, quad |
-| Gm device gm/I (1/V, conv) | 16.6 | 20.6 | 12.7 | 13.6 | gm_pair, quad |
-| Bleeder current, each side (mA, bias_start) | 0.45 | 0.19 | 0.76 | 0.80 | gm_pair, quad |
-| Gm tail current (mA, bias_start) | 1.95 | 1.35 | 2.91 | 2.82 | gm_pair, quad |
-| Noise estimate without the front-end correction (dB, nf) | 10.87 | 10.06 | 10.96 | 11.37 | gm_pair, quad |
-| Noise estimate referred to Gc and to the transient gain (dB, nf) | 8.79 / 9.06 | 7.90 / 8.14 | 8.89 / 9.11 | 8.91 / 9.31 | gm_pair, quad |
-| Frozen-phase gain Gc beside the transient gain (dB, nf) | 7.71 / 7.44 | 7.47 / 7.24 | 7.78 / 7.56 | 7.80 / 7.40 | gm_pair, quad |
-| LO duty of out_p (%, lo_start) | 52.2 | 53.6 | 52.0 | 51.5 | quad |
-| LO rise and fall, 10 to 90 % (ps, lo_start) | 45 / 58 | 45 / 63 | 54 / 72 | 48 / 60 | quad |
-| Limiter supply current (mA, lo_start) | 0.62 | 0.52 | 0.57 | 0.85 | quad |
+| Quad gate crossing, fraction of vdd (conv) | 0.879 | 0.896 | 0.846 | 0.848 | all six |
+| Least quad current between LO edges, -40 dBm (mA, conv) | 0.479 | 0.439 | 0.635 | 0.555 | all six |
+| Least quad current between LO edges, -18 dBm (mA, conv) | 0.111 | 0.108 | 0.233 | 0.153 | all six |
+| Least Gm drain margin above Vdsat, -18 dBm (V, conv) | 0.305 | 0.302 | 0.050 | 0.275 | all six |
+| Sink headroom above Vdsat (V, conv) | 0.410 | 0.307 | 0.490 | 0.521 | all six |
+| Gm device gm/I (1/V, conv) | 16.6 | 20.6 | 12.8 | 13.7 | all six |
+| Bleeder current, each side (mA, bias_start) | 0.44 | 0.19 | 0.74 | 0.78 | all but lo_limiter |
+| Gm tail current (mA, bias_start) | 1.93 | 1.33 | 2.87 | 2.78 | all but lo_limiter |
+| Noise estimate without the front-end correction (dB, nf) | 10.74 | 10.06 | 10.95 | 11.28 | all six |
+| Noise estimate referred to Gc and to the transient gain (dB, nf) | 8.59 / 8.89 | 7.93 / 8.18 | 8.95 / 9.18 | 8.90 / 9.32 | all six |
+| Frozen-phase gain Gc beside the transient gain (dB, nf) | 7.70 / 7.41 | 7.45 / 7.20 | 7.77 / 7.54 | 7.79 / 7.38 | all six |
+| LO duty of out_p (%, lo_start) | 52.1 | 52.8 | 52.2 | 51.9 | lo_limiter, quad |
+| LO rise and fall, 10 to 90 % (ps, lo_start) | 64 / 49 | 74 / 53 | 73 / 59 | 63 / 50 | lo_limiter, quad |
+| Limiter supply current (mA, lo_start) | 0.77 | 0.70 | 0.71 | 0.98 | lo_limiter, quad |
 
-At tt the Gm pair (with its bleeders) makes 64 %, the source 16 %, the quad and its loads 14 % and the followers 6 % of the output noise (nf). The planted fault `no_startup` (start-up gate tied to vss) fails bias_no_zero_state at every corner in the same run, and `re_short` (RE shorted in the schematic and the layout of gm_pair alike) pulls the model's IIP3 under -8 dBm at every corner (-11.4 to -14.0 dBm).
+The Gm drain margin under the -18 dBm tone at ss_hot (0.050 V) is still the thinnest figure of the mixer, and it stays positive with the bias drawn. At tt the Gm pair (with its bleeders) makes 68 %, the source 17 %, the quad and its loads 8 % and the followers 7 % of the output noise (nf). The planted fault `no_startup` (start-up gate tied to vss in the schematic and the layout of bias alike) fails bias_no_zero_state at every corner in the same run, and `re_short` (RE shorted in the schematic and the layout of gm_pair alike) pulls the model's IIP3 under -8 dBm at every corner.
 
-Each drawn cell has its own configuration of kind analog, run in CI beside the whole mixer, on signoff's own extraction. Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the planted layout fault `quad_gate_lo_phase` (one quad gate on the wrong LO phase) fails LVS. Both ended SIGNOFF PASS in the same `.ci/run`, which printed the figures below.
+Each drawn cell has its own configuration of kind analog, run in CI beside the whole mixer, on signoff's own extraction. All six pass DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the planted layout fault `quad_gate_lo_phase` (one quad gate on the wrong LO phase) fails LVS. All six ended SIGNOFF PASS in the same `.ci/run`, which printed the figures below. doc/layout.md describes each layout.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Extracted cells | Configuration |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Area (um2) | Configuration |
 |---|---|---|---|---|---|---|---|
-| Quad transimpedance with lo_p high (ohm) | 1400 to 2200 (own row) | 1800 | 1991 | 1581 | 1587 | quad | signoff/quad.toml |
-| Gm pair Geff at 433.92 MHz (mS) | 4 to 8 (own row) | 5.48 | 5.39 | 5.62 | 5.63 | gm_pair | signoff/gm_pair.toml |
+| Quad transimpedance with lo_p high (ohm) | 1400 to 2200 (own row) | 1800 | 1991 | 1581 | 1587 | 1352 | signoff/quad.toml |
+| Gm pair Geff at 433.92 MHz (mS) | 4 to 8 (own row) | 5.48 | 5.39 | 5.62 | 5.63 | 1955 | signoff/gm_pair.toml |
+| Quad current that bias sets, one side (mA) | 0.4 to 0.9 (own row) | 0.573 | 0.530 | 0.740 | 0.644 | 4329 | signoff/bias.toml |
+| rf_input gain, source EMF to the Gm gates at 433.92 MHz (dB) | -1 to 0 (own row) | -0.26 | -0.23 | -0.25 | -0.29 | 13995 | signoff/rf_input.toml |
+| Quad gate crossing that lo_limiter gives, fraction of vdd | 0.75 to 1 (own row) | 0.877 | 0.892 | 0.847 | 0.848 | 2485 | signoff/lo_limiter.toml |
+| if_buffer gain into its load at 10.7 MHz (dB) | -2.5 to -0.8 (own row) | -1.54 | -1.31 | -1.66 | -1.77 | 16032 | signoff/if_buffer.toml |
 
-The crossings that the locked corners leave out were run once outside CI (`make crossings`), with their figures in doc/crossings.md. Every row holds there. The LO crossing target of 0.75 vdd is missed at ff, 1.71 V, 85 C (0.72 vdd), which stays in signoff/pending. The LO level was run at -10 and 0 dBm at the four corners (`make lo_range`, doc/lo_range.md), and every row that was run holds over that range. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md) reads IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners. Before the 1 pF across the load nodes (CF in `if_buffer`) it read -3.4 dBm at tt, and doc/failures/model-iip3-gap.md says where the difference to the model comes from.
+Outside CI, on the work tree of commit b6dc89a (7336ed2 changes only the lo_loop bench and documents after it), we ran:
+- `make lo_range` (doc/lo_range.md): lo_start, conv and nf at -15, -10, 0 and +5 dBm at the four corners. Every row holds over the whole range, and the quad gate crossing holds its 0.75 vdd target from -10 dBm up. At -15 dBm it falls to 0.705 vdd at ss_cold, which stays in signoff/pending.
+- `signoff sim signoff/doubal.toml lo_start --corner ss_cold` with its 30 mismatch samples: the nominal duty of out_p is 52.79 %, within the 47 to 53 % aimed for, but its sigma is 0.71 %, so the 55 % bound is 3.0 sigma away (doc/failures/lo-duty-crossing-trade.md, open in signoff/pending).
+- `make extraction_check` and `make nf_grid` (doc/extraction.md and doc/noise_estimate.md).
+
+The crossings that the locked corners leave out were last run with only the core drawn (`make crossings`, doc/crossings.md). Every row held there, and the LO crossing target of 0.75 vdd was missed at ff, 1.71 V, 85 C (0.72 vdd), which stays in signoff/pending. They were not run again with the six cells drawn. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md), also run with only the core drawn, read IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners.
 
 ## Tools
 
@@ -91,29 +100,29 @@ python3 -m pip install -r requirements.txt && make model && make bench BENCH=mod
 make check
 ```
 
-The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws and extracts the core with Magic, fits the model at tt from block runs with the core extracted, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 3 minutes). The model bench writes a line with its elapsed time to its stderr as each of its runs starts (the block runs, the whole-mixer transient, the model in Icarus). signoff keeps it in `command.log` in the bench's run folder, beside `model_bench.log`, which holds the same lines with every fitted parameter. `make bench BENCH=conv CORNER=tt` runs the gain bench alone. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/, prints the CPU minutes of each and prints signoff/pending. `.ci/run` then prints its own wall time and the CPU minutes of everything that it ran.
+The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws and extracts the six cells with Magic, fits the model at tt from block runs on the extracted cells, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 4 minutes). The model bench writes a line with its elapsed time to its stderr as each of its runs starts (the block runs, the whole-mixer transient, the model in Icarus). signoff keeps it in `command.log` in the bench's run folder, beside `model_bench.log`, which holds the same lines with every fitted parameter. `make bench BENCH=conv CORNER=tt` runs the gain bench alone. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/, prints the CPU minutes of each and prints signoff/pending. `.ci/run` then prints its own wall time and the CPU minutes of everything that it ran.
 
-On a clean clone of commit de8241c with 8 cores and an empty HOME, `.ci/run` printed:
+On a clean clone of commit 7336ed2 with 8 cores and an empty HOME, `.ci/run` printed:
 
 | Part | CPU minutes | Wall minutes | Line of the plan's CPU budget |
 |---|---|---|---|
-| signoff/doubal.toml with its two faults | 58.4 | 9.3 | 90 |
-| signoff/gm_pair.toml and signoff/quad.toml | 0.4 | 0.2 | 10 |
-| the whole of `.ci/run` (build, unit tests, model testbench included) | 60.0 | 10.8 | 105 without the I/Q variant |
+| signoff/doubal.toml with its two faults | 69.1 | 11.8 | 80 |
+| the six cells' configurations (bias 0.2, gm_pair 0.2, if_buffer 0.3, lo_limiter 0.4, quad 0.2, rf_input 0.3) | 1.6 | 0.8 | 10 |
+| the whole of `.ci/run` (build, unit tests, model testbench included) | 72.2 | 14.2 | 95 without the macro and the I/Q variant |
 
-Two later runs on clean clones of 3d0dad5 and 5837abf, which change only documents and a docstring, printed 57.3 and 66.3 CPU minutes for signoff/doubal.toml and 58.8 and 68.2 in all, so the CPU minutes of one circuit vary by about 15 % from run to run on this machine.
+For the first few minutes of that run, three simulations of the LO range run shared the machine. The CPU minutes of one circuit vary by about 15 % from run to run on this machine. doubal's line of 80 must also hold the power-down rows still to come, for which 10.9 minutes remain. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
 
-Most of doubal's minutes go to transients of the whole mixer and of the LO path. Single runs at tt on the same netlists took these CPU times: lo_start 29 s (34 runs, the four corners and 30 mismatch samples, about 16 minutes), the model bench 180 s (of which 105 s is the model in Icarus and 72 s the whole-mixer transient, at four corners and again at four under the RE short, about 24 minutes), conv 125 s for its two RF levels (about 8 minutes), offset 10 s a sample (about 5 minutes) and nf 32 s. The largest single cost is lo_start with its mismatch samples, and the RE-short fault (about 12 minutes) comes second.
+Most of doubal's minutes go to transients of the whole mixer and of the LO path: lo_start with its 34 runs (the four corners and 30 mismatch samples), the model bench at four corners and again under the RE-short fault, conv with its two RF levels, offset with its 30 samples, and nf.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) and the xschemrc that points at the PDK |
-| spice/ | `doubal.spice`, the hand-written top level |
+| spice/ | `doubal.spice`, the hand-written top level, and `if_buffer_wells.spice`, the followers' well junctions that the benches add for simulation only |
 | bench/ | ngspice testbenches, the noise figure and model benches with their estimator and fits, and the configurations of the runs outside CI |
 | model/ | the real-number SystemVerilog model and its self-checking testbench |
-| layout/ | the Magic script that draws the quad and the Gm pair, the project's own extraction of the two (a flat Magic extraction and the script that merges its fingers), and the script for their picture |
+| layout/ | one Magic script a cell with the shared drawing helpers, the project's own extraction (a flat Magic extraction and the script that merges its fingers), and the script for the cells' picture |
 | signoff/ | the sign-off configurations (the whole mixer, and each drawn cell), the locked limits and the pending list |
 | tests/ | unit tests, our own inputs in tests/cases/, patches of planted faults in tests/faults/ |
-| doc/ | datasheet and its plots (with their script), design review, noise estimate method, core layout and its picture, core extraction, crossings, LO range and two-tone records, and notes on design failures |
+| doc/ | datasheet and its plots (with their script), design review, noise estimate method, layout of the six cells and its picture, cell extraction, crossings, LO range and two-tone records, and notes on design failures |

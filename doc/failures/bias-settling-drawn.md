@@ -1,6 +1,6 @@
 # Drawn bias settles in 1.81 us at ss_cold
 
-**Seen.** With the bias drawn and simulated from its merged extraction, bias_start read 1.458, 1.808, 1.448 and 1.198 us at tt, ss_cold, ss_hot and ff_hot. The locked row (2 us) holds, but the design target of 1.5 us at every corner is missed at ss_cold. The schematic bias without its wire-load estimates read 1.75 us there, so the drawn wiring costs about 0.05 us.
+**Seen.** With the bias drawn and simulated from its merged extraction, bias_start read 1.458, 1.808, 1.448 and 1.198 us at tt, ss_cold, ss_hot and ff_hot. The locked row (2 us) holds, but the design target of 1.5 us at every corner is missed at ss_cold. With `rf_input` and `if_buffer` drawn as well, the `.ci/run` at 7336ed2 read 1.49, 1.85, 1.47 and 1.23 us. The schematic bias without its wire-load estimates read 1.75 us there, so the drawn wiring costs about 0.05 us.
 
 **Cause.** The Gm tail current is always the last to settle, and it follows the Gm gates. The gates charge from `vcm` through Rg (20 kohm) into Cin (10 pF), a time constant near 230 ns, and they only start once the core of the bias has started. At ss_cold that happens near 0.78 us, when vdd is about 1.3 V, because `core_n` floats to about 0.5 V on the leakage of MP1 during the ramp, which turns MSN on against the weak pull-up MSP and holds the start-up node near 0.25 V. `vcm` also sags while it fills the gates, since the charging current (up to about 35 uA) is comparable to the 68 uA of MP4 and `vcm` has about 4 kohm of source impedance. The reference itself settles by 0.96 us at every corner.
 
@@ -19,4 +19,4 @@ Settling times are in us. A vcm branch four times as strong, which makes `vcm` n
 
 ## Outcome
 
-The bias stays as signed off. Halving Rg in `rf_input` read 1.4925 us at ss_cold in a scratch run, but it doubles the gate resistors' noise at the IF and moves the input high-pass, so it was not taken. The 1.5 us target stays open in signoff/pending with its best figure, and the locked 2 us row holds at every corner with 0.19 us of margin at ss_cold.
+The bias stays as signed off. Halving Rg in `rf_input` read 1.4925 us at ss_cold in a scratch run, but it doubles the gate resistors' noise at the IF and moves the input high-pass, so it was not taken. The 1.5 us target stays open in signoff/pending with its best figure, and the locked 2 us row holds at every corner with 0.15 us of margin at ss_cold.
