@@ -81,6 +81,14 @@ pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
+# First line of each log, and a failure for a log whose first line holds none of the figures named in $(2)
+define report_logs
+@status=0; for log in $(1); do \
+  echo "$$log: $$(head -n 1 $$log)"; \
+  head -n 1 $$log | grep -Eq ' ($(2))=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
+done; exit $$status
+endef
+
 # Shortest bench of each block at the crossings that the locked corners leave out, outside CI
 CROSSING_CORNERS := ff_low_hot ss_hot_high ss_cold_low
 CROSSING_BENCHES := bias_start lo_start lo_loop conv
@@ -104,10 +112,7 @@ extraction_check: netlist layout
 	@mkdir -p build/extraction_check
 	@rm -f $(EXTRACTION_LOGS)
 	@$(MAKE) --no-print-directory -j 4 $(EXTRACTION_LOGS)
-	@status=0; for log in $(EXTRACTION_LOGS); do \
-	  echo "$$log: $$(head -n 1 $$log)"; \
-	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us|nf_dsb_db)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
-	done; exit $$status
+	$(call report_logs,$(EXTRACTION_LOGS),gain_db|settle_us|nf_dsb_db)
 
 $(EXTRACTION_LOGS): build/extraction_check/%.log:
 	@/usr/bin/time -f "cpu %U %S" -o build/extraction_check/$*.time \
@@ -131,10 +136,7 @@ lo_range: netlist layout
 	@mkdir -p build/lo_range
 	@rm -f $(LO_RANGE_LOGS)
 	@$(MAKE) --no-print-directory -j 3 $(LO_RANGE_LOGS)
-	@status=0; for log in $(LO_RANGE_LOGS); do \
-	  head -n 1 $$log; \
-	  head -n 1 $$log | grep -Eq ' (gain_db|settle_us|nf_dsb_db)=-?[0-9]' || { echo "no figures in $$log"; status=1; }; \
-	done; exit $$status
+	$(call report_logs,$(LO_RANGE_LOGS),gain_db|settle_us|nf_dsb_db)
 
 $(LO_RANGE_LOGS): build/lo_range/%.log:
 	@signoff sim signoff/doubal.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
@@ -171,10 +173,7 @@ nf_grid: netlist layout
 	@mkdir -p build/nf_grid
 	@rm -f $(NF_GRID_LOGS)
 	@$(MAKE) --no-print-directory -j 2 $(NF_GRID_LOGS)
-	@status=0; for log in $(NF_GRID_LOGS); do \
-	  head -n 1 $$log; \
-	  head -n 1 $$log | grep -Eq ' nf_dsb_db=[0-9]' || { echo "no figures in $$log"; status=1; }; \
-	done; exit $$status
+	$(call report_logs,$(NF_GRID_LOGS),nf_dsb_db)
 
 $(NF_GRID_LOGS): build/nf_grid/%.log:
 	@signoff sim signoff/doubal.toml nf --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
@@ -192,10 +191,7 @@ noise_bands: netlist layout
 	@mkdir -p build/noise_bands
 	@rm -f $(BAND_LOGS)
 	@$(MAKE) --no-print-directory -j 3 $(BAND_LOGS)
-	@status=0; for log in $(BAND_LOGS); do \
-	  head -n 1 $$log; \
-	  head -n 1 $$log | grep -Eq ' gain_db=-?[0-9]' || { echo "no gain in $$log"; status=1; }; \
-	done; exit $$status
+	$(call report_logs,$(BAND_LOGS),gain_db)
 
 $(BAND_LOGS): build/noise_bands/%.log:
 	@k=$(word 2,$(subst ., ,$*)); side=$(word 3,$(subst ., ,$*)); \
