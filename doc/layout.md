@@ -88,13 +88,17 @@ Every port is labelled in the top cell, with the schematic's names.
 
 ## Checks
 
-Each cell has its own configuration of kind analog (`signoff/quad.toml`, `signoff/gm_pair.toml`) with the four corners of the specification and one row on a bench that feeds the cell as its neighbours would.
+Each cell has its own configuration of kind analog (`signoff/CELL.toml`) with the four corners of the specification and one row on a bench that feeds the cell as its neighbours would. The figures below are from the `.ci/run` at 7336ed2, on signoff's own extraction of each cell.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | Quad transimpedance, lo_p high, 0.6 mA +/- 100 uA a side (ohm) | quad_zt | 1400 to 2200 | 1800 | 1991 | 1581 | 1587 |
-| Gm pair Geff at 433.92 MHz (mS) | gm_geff | 4 to 8 | 5.50 | 5.41 | 5.65 | 5.66 |
+| Gm pair Geff at 433.92 MHz (mS) | gm_geff | 4 to 8 | 5.48 | 5.39 | 5.62 | 5.63 |
+| Quad current that bias sets, one side (mA) | bias_quad_current | 0.4 to 0.9 | 0.573 | 0.530 | 0.740 | 0.644 |
+| rf_input gain, source EMF to the Gm gates at 433.92 MHz (dB) | rf_input_gain | -1 to 0 | -0.26 | -0.23 | -0.25 | -0.29 |
+| Quad gate crossing that lo_limiter gives (fraction of vdd) | lo_limiter_crossing | 0.75 to 1 | 0.877 | 0.892 | 0.847 | 0.848 |
+| if_buffer gain into 1 kohm and 2 pF at 10.7 MHz (dB) | if_buffer_gain | -2.5 to -0.8 | -1.54 | -1.31 | -1.66 | -1.77 |
 
-The figures are on the extracted netlists (`signoff sim signoff/quad.toml quad_zt --corner C` and the same for gm_pair). The gm_geff bench takes its gate common mode from a copy of the bias cell's vcm replica, which gives 1.20 V at tt and 1.11 to 1.30 V over the corners. Its drains are held at 1.0 V, and vbn and vbp come from a 25 uA diode each.
+The benches feed each cell as the mixer does. gm_geff and rf_input_gain take the gate common mode from a copy of the bias cell's vcm replica (1.10 to 1.30 V over the corners), and gm_geff holds its drains at 1.0 V with vbn and vbp from a 25 uA diode each. bias_quad_current loads vbn and vbp with kit copies of the Gm tail and one bleeder, and reads half the tail current less one bleeder current, which is 16 Vsg over RREP to first order. lo_limiter_crossing drives the quad's merged extraction from the LO source of lo_start with the supply already up. if_buffer_gain feeds the load nodes through 900 ohm a side from vdd less 0.5 V, with vbn from a 25 uA diode and vbuf from a copy of MRB and RBUF, and holds the wells of `spice/if_buffer_wells.spice`. Each row's bounds catch a gross fault of its cell (an open leg, a shorted unit or a dead sink), as the comment above the row in its configuration says.
 
-While iterating, `signoff extract signoff/quad.toml quad` runs the match in seconds. The planted fault `quad_gate_lo_phase` (tests/faults/quad_gate_lo_phase.patch) moves the gate stub of the top half of M1 to lo_n, and LVS of quad must refuse it.
+While iterating, `signoff extract signoff/CELL.toml CELL` runs the match in seconds. The planted fault `quad_gate_lo_phase` (tests/faults/quad_gate_lo_phase.patch) moves the gate stub of the top half of M1 to lo_n, and LVS of quad must refuse it.
