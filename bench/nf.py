@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nf_estimate as est  # noqa: E402
-from ngspice_run import WELLS, BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
+from ngspice_run import WELLS, WELLS_INSTANCE, BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
 
 TOP = Path("spice/doubal.spice")
 
@@ -34,7 +34,7 @@ SOURCE_TEMP_C = est.T0 - 273.15
 LEAF_GROUPS = {"bias", "rf_input", "gm_pair", "quad", "lo_limiter", "if_buffer"}
 
 # The follower junctions sit inside the top level for the noise runs and count with if_buffer
-WELLS_ENTRY = ("xwells", ["vdd", "if_p", "if_n"], "if_buffer_wells")
+WELLS_ENTRY = (WELLS_INSTANCE.split()[0], WELLS_INSTANCE.split()[1:-1], WELLS_INSTANCE.split()[-1])
 GROUP_OF_CELL = {"if_buffer_wells": "if_buffer"}
 FRONT_CELLS = ("bias", "rf_input", "gm_pair")
 SOURCE_RESISTORS = ("rrf_p", "rrf_n")
@@ -123,7 +123,7 @@ def transient(folder, temp):
 {rf_source(temp, transient=True)}
 {lo_source()}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
-xwells vdd if_p if_n if_buffer_wells
+{WELLS_INSTANCE}
 {FIXTURE_LOAD}
 .control
 set num_threads=1
