@@ -110,7 +110,7 @@ On a clean clone of commit 7336ed2 with 8 cores and an empty HOME, `.ci/run` pri
 | the six cells' configurations (bias 0.2, gm_pair 0.2, if_buffer 0.3, lo_limiter 0.4, quad 0.2, rf_input 0.3) | 1.6 | 0.8 | 10 |
 | the whole of `.ci/run` (build, unit tests, model testbench included) | 72.2 | 14.2 | 95 without the macro and the I/Q variant |
 
-For the first few minutes of that run, three simulations of the LO range run shared the machine. A second `.ci/run` on a clean clone of 6ace772, which changes only documents and the Makefile's targets outside CI, ran on an idle machine and printed every figure unchanged, with 75.4 CPU minutes for doubal (12.2 minutes wall), 1.5 for the six cells and 78.3 in all (14.4 minutes wall). The CPU minutes of one circuit vary by about 15 % from run to run on this machine, so doubal's line of 80 is nearly full, and the power-down rows still to come will need a lever of their own. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
+For the first few minutes of that run, three simulations of the LO range run shared the machine. Two later runs on clean clones ran on an idle machine and printed every figure unchanged: at 6ace772 (documents and the Makefile's targets outside CI) 75.4 CPU minutes for doubal (12.2 minutes wall), 1.5 for the six cells and 78.3 in all (14.4 minutes wall), and at e89b45c (nf takes its wells instance from the shared bench module, and tests of the phase grid) 74.4 for doubal (12.0 minutes wall), 1.3 for the six cells and 77.2 in all (14.1 minutes wall). The CPU minutes of one circuit vary by about 15 % from run to run on this machine, so doubal's line of 80 is nearly full, and the power-down rows still to come will need a lever of their own. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
 
 Most of doubal's minutes go to transients of the whole mixer and of the LO path: lo_start with its 34 runs (the four corners and 30 mismatch samples), the model bench at four corners and again under the RE-short fault, conv with its two RF levels, offset with its 30 samples, and nf.
 

@@ -71,7 +71,7 @@ Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_co
 | Quad gate crossing, fraction of vdd | 0.85 | 0.88 | 0.90 | | 0.75 (target) | extracted, conv |
 | Least Gm drain margin above Vdsat, -40 dBm | 0.153 | 0.408 | 0.408 | V | at least 0.1 (own) | extracted, conv |
 
-Power is limited at tt only, and the ff_hot figure (13.56 mW) is no miss. The drawn limiter draws about 0.13 mA more than its schematic did, from its wiring, which is most of the 0.2 mW that the tt power rose by. At the three crossings of the ranges that the locked corners leave out (doc/crossings.md, run with only the core drawn) every row held, and the quad gates crossed at 0.72 vdd at ff, 1.71 V, 85 C, under the 0.75 vdd design target. The crossings were not run again with the six cells drawn.
+Power is limited at tt only, and the ff_hot figure (13.56 mW) is no miss. The drawn limiter draws about 0.13 mA more than its schematic did at tt (its own crossing bench, run on both netlists while it was drawn), from its wiring, which is most of the 0.2 mW that the tt power rose by against the release. At the three crossings of the ranges that the locked corners leave out (doc/crossings.md, run with only the core drawn) every row held, and the quad gates crossed at 0.72 vdd at ff, 1.71 V, 85 C, under the 0.75 vdd design target. The crossings were not run again with the six cells drawn.
 
 ## What changed from the bipolar Gilbert cell
 
