@@ -1,12 +1,13 @@
 # Doubal build, tests and sign-off
 
-CELLS := bias rf_input gm_pair quad lo_limiter if_buffer
+CELLS := bias rf_input gm_pair quad lo_limiter if_buffer lo_limiter_2x lo_quadrature quad_iq if_buffer_iq
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= conv
 CORNER ?= tt
+CONFIG ?= signoff/doubal.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -15,7 +16,7 @@ DRAWN := quad gm_pair bias rf_input if_buffer lo_limiter
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,build/layout/%.spice,$(DRAWN))
 
-.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range two_tone nf_grid noise_bands plots clean
+.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range iq_cells two_tone nf_grid noise_bands plots clean
 
 all: netlist layout
 
@@ -63,7 +64,7 @@ model:
 	vvp -n build/model/doubal_tb.vvp
 
 bench: netlist layout
-	signoff sim signoff/doubal.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Each configuration's run is timed, with the CPU of every process under it (user and system)
 signoff: netlist layout
@@ -91,7 +92,7 @@ endef
 
 # Shortest bench of each block at the crossings that the locked corners leave out, outside CI
 CROSSING_CORNERS := ff_low_hot ss_hot_high ss_cold_low
-CROSSING_BENCHES := bias_start lo_start lo_loop conv
+CROSSING_BENCHES := bias_start lo_start lo_loop conv iq_lo_start iq_lo_settled
 
 crossings: netlist layout
 	@mkdir -p build/crossings
@@ -141,6 +142,20 @@ lo_range: netlist layout
 $(LO_RANGE_LOGS): build/lo_range/%.log:
 	@signoff sim signoff/doubal.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
 	  --at lo_emf=$(LO_EMF.$(word 3,$(subst ., ,$*))) --out build/lo_range/$* >$@ 2>&1 || true
+
+# Cell benches of the I/Q variant at the four corners, outside CI
+IQ_CELL_BENCHES := lo_limiter_2x_duty lo_quadrature_pulses iq_channel
+IQ_CELL_LOGS := $(foreach bench,$(IQ_CELL_BENCHES),$(foreach corner,tt ss_cold ss_hot ff_hot,build/iq_cells/$(bench).$(corner).log))
+
+iq_cells: netlist layout
+	@mkdir -p build/iq_cells
+	@rm -f $(IQ_CELL_LOGS)
+	@$(MAKE) --no-print-directory -j 4 $(IQ_CELL_LOGS)
+	$(call report_logs,$(IQ_CELL_LOGS),settle_us|gain_i_db)
+
+$(IQ_CELL_LOGS): build/iq_cells/%.log:
+	@signoff sim bench/iq_cells.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --out build/iq_cells/$* >$@ 2>&1 || true
 
 # Two-tone intercept of the whole mixer with the core extracted, outside CI.
 # The two levels run side by side, one ngspice each.
@@ -201,7 +216,7 @@ $(BAND_LOGS): build/noise_bands/%.log:
 
 # Datasheet plots from the last whole run of signoff/doubal.toml
 plots:
-	$(PYTHON) doc/plots.py build/signoff/doubal doc
+	$(PYTHON) doc/plots.py build/signoff/doubal doc build/signoff/doubal_iq
 
 # CI and the README's test command
 check: netlist test model signoff pending

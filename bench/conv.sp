@@ -1,7 +1,8 @@
 * conv: conversion gain and power of the whole mixer, and its compression at -18 dBm
 
 .include spice/doubal.spice
-.include bench/core_probes.spice
+.include bench/gm_probes.spice
+.include bench/quad_probes.spice
 .include spice/if_buffer_wells.spice
 
 * -40 dBm available from 200 ohm differential is 12.65 mV peak EMF, -18 dBm is 159.2 mV;

@@ -19,7 +19,7 @@ from ngspice_run import WELLS, WELLS_INSTANCE, BenchError, environment, lo_sourc
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "doubal.spice"
-PROBES = ROOT / "bench" / "core_probes.spice"
+PROBES = (ROOT / "bench" / "gm_probes.spice", ROOT / "bench" / "quad_probes.spice")
 MODEL = ROOT / "model" / "doubal.sv"
 TESTBENCH = ROOT / "model" / "doubal_tb.sv"
 
@@ -110,10 +110,10 @@ def gm_sources(netlist):
 
 
 def probes(source_p, source_n):
-    text = PROBES.read_text()
+    text = "".join(path.read_text() for path in PROBES)
     for label, net in (("src_p", source_p), ("src_n", source_n)):
         if f"xdut.xgm.{label}" not in text:
-            raise BenchError(f"{PROBES} no longer refers to xdut.xgm.{label}")
+            raise BenchError(f"{PROBES[0]} no longer refers to xdut.xgm.{label}")
         text = text.replace(f"xdut.xgm.{label}", f"xdut.xgm.{net}")
     return text
 

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +15,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nf_estimate as est  # noqa: E402
 from ngspice_run import WELLS, WELLS_INSTANCE, BenchError, environment, lo_source, run_ngspice, vector  # noqa: E402
-
-TOP = Path("spice/doubal.spice")
 
 F_RF = 433.92e6
 F_LO = 423.22e6
@@ -26,33 +25,66 @@ RF_EMF = 12.649e-3
 # for the convergence runs, and the row takes the defaults
 PHASES = 256
 SHIFT = 0.0
-SETTLE = 0.3e-6
-IF_PERIODS = 4
 STEP = 10e-12
 SOURCE_TEMP_C = est.T0 - 273.15
 
-LEAF_GROUPS = {"bias", "rf_input", "gm_pair", "quad", "lo_limiter", "if_buffer"}
-
-# The follower junctions sit inside the top level for the noise runs and count with if_buffer
-WELLS_ENTRY = (WELLS_INSTANCE.split()[0], WELLS_INSTANCE.split()[1:-1], WELLS_INSTANCE.split()[-1])
-GROUP_OF_CELL = {"if_buffer_wells": "if_buffer"}
 FRONT_CELLS = ("bias", "rf_input", "gm_pair")
 SOURCE_RESISTORS = ("rrf_p", "rrf_n")
+
+
+@dataclass(frozen=True)
+class Product:
+    """What the bench needs to know of a mixer's top level."""
+    top: Path
+    subckt: str
+    groups: dict              # cell to noise group
+    lo_cells: tuple           # the LO path, which the frozen runs replace by sources on the gates
+    lo_ports: tuple
+    gates: tuple              # switch gate nets of the top level
+    outputs: tuple            # (label, IF net p, IF net n); an empty label names no channel
+    wells: tuple              # (file, instance line) of the simulation-only follower junctions
+    lo_frequency: float = F_LO
+    settle: float = 0.3e-6
+    if_periods: int = 4
+    initial: str = ""         # lines that set the transient's starting state
+    held: tuple = ()          # load nets that the frozen runs hold at their running mean level
+
+
+# The follower junctions sit inside the top level for the noise runs and count with if_buffer
+DOUBAL = Product(
+    top=Path("spice/doubal.spice"), subckt="doubal",
+    groups={cell: cell for cell in ("bias", "rf_input", "gm_pair", "quad", "lo_limiter", "if_buffer")}
+    | {"if_buffer_wells": "if_buffer"},
+    lo_cells=("lo_limiter",), lo_ports=("lo_p", "lo_n"), gates=("lo_gate_p", "lo_gate_n"),
+    outputs=(("", "if_p", "if_n"),), wells=((WELLS, WELLS_INSTANCE),))
 
 FIXTURE_SUPPLY = """\
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2 noisy=0
 """
 
-FIXTURE_LOAD = """\
-rload if_p if_n 1k noisy=0
-cload if_p if_n 2p
-"""
+
+def fixture_load(product):
+    lines = []
+    for label, net_p, net_n in product.outputs:
+        suffix = f"_{label}" if label else ""
+        lines += [f"rload{suffix} {net_p} {net_n} 1k noisy=0", f"cload{suffix} {net_p} {net_n} 2p"]
+    return "\n".join(lines) + "\n"
+
+
+def wells_entries(product):
+    entries = []
+    for _, line in product.wells:
+        words = line.split()
+        entries.append((words[0], words[1:-1], words[-1]))
+    return entries
+
 
 # Top level
 
-def read_top(path):
-    """Ports and instances (name, nodes, cell) of the doubal subcircuit."""
+def read_top(product=DOUBAL):
+    """Ports and instances (name, nodes, cell) of the product's top subcircuit."""
+    path = product.top
     if not path.is_file():
         raise BenchError(f"the top level {path} does not exist")
     lines = []
@@ -66,7 +98,7 @@ def read_top(path):
     ports, instances, inside = None, [], False
     for line in lines:
         words = line.lower().split()
-        if words[0] == ".subckt" and words[1] == "doubal":
+        if words[0] == ".subckt" and words[1] == product.subckt:
             ports, inside = words[2:], True
         elif words[0] == ".ends" and inside:
             break
@@ -75,15 +107,18 @@ def read_top(path):
         elif inside:
             raise BenchError(f"{path}: the top level holds a line that this bench cannot split: {line}")
     if ports is None or not instances:
-        raise BenchError(f"{path} has no .subckt doubal with instances")
+        raise BenchError(f"{path} has no .subckt {product.subckt} with instances")
     for name, _, cell in instances:
-        if cell not in LEAF_GROUPS:
+        if cell not in product.groups:
             raise BenchError(f"{path}: instance {name} is of cell {cell}, which has no noise group")
     nets = {node for _, nodes, _ in instances for node in nodes}
-    for net in ("lo_gate_p", "lo_gate_n", "gm_p", "gm_n"):
+    for net in product.gates + ("gm_p", "gm_n"):
         if net not in nets:
             raise BenchError(f"{path}: no instance connects to net {net}")
-    return ports, instances + [WELLS_ENTRY]
+    for port in product.lo_ports + tuple(net for _, p, n in product.outputs for net in (p, n)):
+        if port not in ports:
+            raise BenchError(f"{path}: {product.subckt} has no port {port}")
+    return ports, instances + wells_entries(product)
 
 
 def subcircuit(name, ports, instances):
@@ -110,53 +145,63 @@ def rf_source(temp, transient):
                               f"rrf_n rf_src_n rf_n 100 dtemp={dtemp:.6g}"]) + "\n"
 
 
-# Transient: quad gate voltages, Gm drain level and transient gain
+# Transient: switch gate voltages, Gm drain level and transient gain
 
-def transient(folder, temp):
-    window = IF_PERIODS / F_IF
-    stop = SETTLE + window
+def transient(folder, temp, product=DOUBAL):
+    ports, _ = read_top(product)
+    window = product.if_periods / F_IF
+    stop = product.settle + window
+    includes = "\n".join(f'.include "{path}"' for path in dict.fromkeys(path for path, _ in product.wells))
+    wells = "\n".join(line for _, line in product.wells)
+    outputs = [net for _, net_p, net_n in product.outputs for net in (net_p, net_n)]
+    probes = " ".join(outputs + [f"xdut.{net}" for net in product.gates + ("gm_p", "gm_n") + product.held])
+    instance_nodes = " ".join("0" if port == "vss" else port for port in ports)
     body = f"""\
-.include "{TOP.resolve()}"
-.include "{WELLS}"
+.include "{product.top.resolve()}"
+{includes}
 
 {FIXTURE_SUPPLY}
 {rf_source(temp, transient=True)}
-{lo_source()}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
-{WELLS_INSTANCE}
-{FIXTURE_LOAD}
+{lo_source(product.lo_frequency, product.lo_ports)}
+xdut {instance_nodes} {product.subckt}
+{wells}
+{fixture_load(product)}{product.initial}
 .control
 set num_threads=1
 set filetype=ascii
-save if_p if_n xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n
-tran {STEP:.6g} {stop:.6g} {SETTLE:.6g} {STEP:.6g}
+save {probes}
+tran {STEP:.6g} {stop:.6g} {product.settle:.6g} {STEP:.6g}
 linearize
-write tran.raw if_p if_n xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n
+write tran.raw {probes}
 .endc
 """
     (folder / "tran.raw").unlink(missing_ok=True)
     run_ngspice(folder, "tran", body, "nf")
     plot = est.read_raw(folder / "tran.raw")[-1]
     times = vector(plot, "time", "tran.raw")
-    if times.size < 100 or times[0] > SETTLE + STEP or times[-1] < stop - STEP:
+    if times.size < 100 or times[0] > product.settle + STEP or times[-1] < stop - STEP:
         raise BenchError(f"tran.raw covers {times[0]:.4g} s to {times[-1]:.4g} s, not the window")
 
-    output = vector(plot, "if_p", "tran.raw") - vector(plot, "if_n", "tran.raw")
     inside = times >= stop - window - STEP / 2
     phase = np.exp(-2j * np.pi * F_IF * times[inside])
-    product, span = output[inside] * phase, times[inside]
-    integral = np.sum((product[1:] + product[:-1]) / 2 * np.diff(span))
-    amplitude = 2 * abs(integral) / (span[-1] - span[0])
-    if not amplitude > 0:
-        raise BenchError("the transient IF amplitude is zero")
-    gain_db = 20 * math.log10(amplitude / RF_EMF)
+    span = times[inside]
+    gains = {}
+    for label, net_p, net_n in product.outputs:
+        output = vector(plot, net_p, "tran.raw") - vector(plot, net_n, "tran.raw")
+        product_wave = output[inside] * phase
+        integral = np.sum((product_wave[1:] + product_wave[:-1]) / 2 * np.diff(span))
+        amplitude = 2 * abs(integral) / (span[-1] - span[0])
+        if not amplitude > 0:
+            raise BenchError(f"the transient IF amplitude of {net_p}, {net_n} is zero")
+        gains[label] = 20 * math.log10(amplitude / RF_EMF)
 
     count, shift = phase_grid()
     sample_times = stop - 1 / F_LO + (np.arange(count) + shift) / (count * F_LO)
-    gates = [np.interp(sample_times, times, vector(plot, f"xdut.lo_gate_{side}", "tran.raw")) for side in "pn"]
+    gates = [np.interp(sample_times, times, vector(plot, f"xdut.{net}", "tran.raw")) for net in product.gates]
     drain = float(np.mean([vector(plot, f"xdut.gm_{side}", "tran.raw")[inside] for side in "pn"]))
+    levels = {net: float(np.mean(vector(plot, f"xdut.{net}", "tran.raw")[inside])) for net in product.held}
     phases = (sample_times - sample_times[0]) * F_LO
-    return phases, gates, drain, gain_db
+    return phases, gates, drain, gains, levels
 
 
 # Front end: density of each generator at the Gm output, at 10.7 MHz and 433.92 MHz
@@ -210,14 +255,13 @@ def generators(plot, where):
     return densities
 
 
-def group_of(name, instances):
+def group_of(name, instances, product=DOUBAL):
     cells = {instance: cell for instance, _, cell in instances}
     found = re.search(r"\.xdut\.([^.]+)\.", name)
     if found:
         if found.group(1) not in cells:
             raise BenchError(f"generator {name} lies in no instance of the top level")
-        cell = cells[found.group(1)]
-        return GROUP_OF_CELL.get(cell, cell)
+        return product.groups[cells[found.group(1)]]
     if any(re.fullmatch(rf"onoise_{resistor}(_\w+)?", name) for resistor in SOURCE_RESISTORS):
         return "source"
     raise BenchError(f"generator {name} belongs to no block of the mixer; fixture parts must be noiseless")
@@ -241,134 +285,174 @@ def phase_grid():
     return count, shift
 
 
-def frozen_phases(folder, temp, ports, instances, gates):
+def frozen_phases(folder, temp, ports, instances, gates, product=DOUBAL, held_levels=None):
     count = len(gates[0])
-    kept = [entry for entry in instances if entry[2] != "lo_limiter"]
-    frozen_ports = [port for port in ports if port not in ("lo_p", "lo_n")] + ["lo_gate_p", "lo_gate_n"]
+    kept = [entry for entry in instances if entry[2] not in product.lo_cells]
+    frozen_ports = [port for port in ports if port not in product.lo_ports] + list(product.gates) + list(product.held)
+    names = [net.removeprefix("lo_gate_") for net in product.gates]
     # Element by element: ngspice cuts a long compose line short without an error.
-    levels = "\n".join(f"let gate_{side}_values[{k}] = {value:.12g}"
-                       for side, gate in zip("pn", gates) for k, value in enumerate(gate))
+    vectors = "\n".join(f"let gate_{name}_values = vector({count})" for name in names)
+    levels = "\n".join(f"let gate_{name}_values[{k}] = {value:.12g}"
+                       for name, gate in zip(names, gates) for k, value in enumerate(gate))
+    sources = "\n".join(f"vgate_{name} {net} 0 dc {gate[0]:.9g}" for name, net, gate in zip(names, product.gates, gates))
+    # A load that conducts for part of the period rests at its running mean, which a static phase
+    # would move, so a noiseless 1 H choke holds its DC there and leaves it free at 10.7 MHz.
+    for net in product.held:
+        sources += f"\nvhold_{net} hold_{net} 0 dc {held_levels[net]:.9g}\nlhold_{net} hold_{net} {net} 1"
+    steps = "\n".join(f"  let level_{name} = gate_{name}_values[k]" for name in names)
+    alters = "\n".join(f"  alter vgate_{name} dc = level_{name}" for name in names)
+    noise = "\n".join(f"  noise v({net_p},{net_n}) vrf_p lin 1 {F_IF:.6g} {F_IF:.6g} 1\n  write {noise_file(label)} all"
+                      for label, net_p, net_n in product.outputs)
+    outputs = " ".join(net for _, net_p, net_n in product.outputs for net in (net_p, net_n))
     instance_nodes = " ".join("0" if port == "vss" else port for port in frozen_ports)
+    includes = "\n".join(f'.include "{path}"' for path in dict.fromkeys(path for path, _ in product.wells))
     body = f"""\
-.include "{WELLS}"
-{subcircuit("doubal_frozen", frozen_ports, kept)}
+{includes}
+{subcircuit(product.subckt + "_frozen", frozen_ports, kept)}
 {FIXTURE_SUPPLY}
 {rf_source(temp, transient=False)}
-vgate_p lo_gate_p 0 dc {gates[0][0]:.9g}
-vgate_n lo_gate_n 0 dc {gates[1][0]:.9g}
-xdut {instance_nodes} doubal_frozen
-{FIXTURE_LOAD}
+{sources}
+xdut {instance_nodes} {product.subckt}_frozen
+{fixture_load(product)}
 .control
 set num_threads=1
 set filetype=ascii
 set appendwrite
-let gate_p_values = vector({count})
-let gate_n_values = vector({count})
+{vectors}
 {levels}
 let k = 0
 while k < {count}
-  let level_p = gate_p_values[k]
-  let level_n = gate_n_values[k]
-  alter vgate_p dc = level_p
-  alter vgate_n dc = level_n
+{steps}
+{alters}
   op
-  write op.raw xdut.gm_p xdut.gm_n lo_gate_p lo_gate_n
+  write op.raw xdut.gm_p xdut.gm_n {" ".join(product.gates)}
   ac lin 1 {F_IF:.6g} {F_IF:.6g}
-  write ac.raw if_p if_n
-  noise v(if_p,if_n) vrf_p lin 1 {F_IF:.6g} {F_IF:.6g} 1
-  write noise.raw all
+  write ac.raw {outputs}
+{noise}
   destroy all
   let k = k + 1
 end
 .endc
 """
-    for name in ("op.raw", "ac.raw", "noise.raw"):
+    raws = ["op.raw", "ac.raw"] + [noise_file(label) for label, _, _ in product.outputs]
+    for name in raws:
         (folder / name).unlink(missing_ok=True)
     run_ngspice(folder, "phases", body, "nf")
 
     operating = est.read_raw(folder / "op.raw")
     ac = est.read_raw(folder / "ac.raw")
-    noise = est.read_raw(folder / "noise.raw")
-    for name, plots in (("op.raw", operating), ("ac.raw", ac), ("noise.raw", noise)):
+    for name in raws:
+        plots = est.read_raw(folder / name)
         if len(plots) != count:
             raise BenchError(f"{name} holds {len(plots)} phases, expected {count}")
 
     for k, plot in enumerate(operating):
-        for side, gate in zip("pn", gates):
-            if abs(vector(plot, f"lo_gate_{side}", "op.raw")[0] - gate[k]) > 1e-9:
-                raise BenchError(f"phase {k}: the quad gate {side} was not set to {gate[k]:.6g} V")
-    transfer = np.array([vector(plot, "if_p", "ac.raw")[0] - vector(plot, "if_n", "ac.raw")[0] for plot in ac])
-
-    per_phase = [generators(plot, f"noise.raw phase {k}") for k, plot in enumerate(noise)]
-    names = set(per_phase[0])
-    for k, densities in enumerate(per_phase):
-        if set(densities) != names:
-            raise BenchError(f"phase {k} lists other generators than phase 0")
-    contributions = {name: np.array([densities[name][0] for densities in per_phase]) for name in names}
+        for net, gate in zip(product.gates, gates):
+            if abs(vector(plot, net, "op.raw")[0] - gate[k]) > 1e-9:
+                raise BenchError(f"phase {k}: the gate {net} was not set to {gate[k]:.6g} V")
     drains = np.array([[vector(plot, f"xdut.gm_{side}", "op.raw")[0] for side in "pn"] for plot in operating])
-    return transfer, contributions, drains
+
+    channels = {}
+    for label, net_p, net_n in product.outputs:
+        transfer = np.array([vector(plot, net_p, "ac.raw")[0] - vector(plot, net_n, "ac.raw")[0] for plot in ac])
+        noise_plots = est.read_raw(folder / noise_file(label))
+        per_phase = [generators(plot, f"{noise_file(label)} phase {k}") for k, plot in enumerate(noise_plots)]
+        names = set(per_phase[0])
+        for k, densities in enumerate(per_phase):
+            if set(densities) != names:
+                raise BenchError(f"phase {k} lists other generators than phase 0")
+        contributions = {name: np.array([densities[name][0] for densities in per_phase]) for name in names}
+        channels[label] = (transfer, contributions)
+    return channels, drains
+
+
+def noise_file(label):
+    return f"noise_{label}.raw" if label else "noise.raw"
 
 
 def check_source(transfer, contributions, groups):
     """Each source resistor must give |H|^2 4kT0 100 ohm, or the 290 K setting did not take."""
     expected = np.abs(transfer) ** 2 * est.source_density() / 2
+    # A channel whose switches are all off has no path from the source, and both sides are round-off there
+    reached = expected > 1e-6 * np.max(expected)
     for name, group in groups.items():
         if group == "source" and name.endswith("_thermal"):
-            worst = float(np.max(np.abs(contributions[name] / expected - 1)))
+            worst = float(np.max(np.abs(contributions[name][reached] / expected[reached] - 1)))
             if worst > 0.02:
                 raise BenchError(f"source noise {name} is off |H|^2 4kT0 Rs/2 by {100 * worst:.1f} %")
 
 
 # Report
 
-def main():
+def main(product=DOUBAL):
     folder, temp = environment()
-    ports, instances = read_top(TOP)
+    ports, instances = read_top(product)
     with open(folder / "nf.log", "w") as log:
-        lines = report(folder, temp, ports, instances, log)
+        lines = report(folder, temp, ports, instances, log, product)
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 
 
-def report(folder, temp, ports, instances, log):
+def channel_name(name, label):
+    """Channel i's nf_dsb_db is nf_dsb_i_db: the label goes before the unit."""
+    if not label:
+        return name
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{label}_{unit}"
+
+
+def report(folder, temp, ports, instances, log, product=DOUBAL):
     start = time.monotonic()
 
     def note(text):
         log.write(f"{time.monotonic() - start:6.1f} s  {text}\n")
         log.flush()
 
-    phases, gates, drain, gain_tran_db = transient(folder, temp)
-    note(f"transient gain {gain_tran_db:.3f} dB, Gm drain mean {drain:.4f} V")
-    note(f"quad gates over one LO period: p {gates[0].min():.3f} to {gates[0].max():.3f} V, "
-         f"n {gates[1].min():.3f} to {gates[1].max():.3f} V")
+    phases, gates, drain, gains, levels = transient(folder, temp, product)
+    for label, gain in gains.items():
+        note(f"transient gain {label or 'of the IF'} {gain:.3f} dB")
+    note(f"Gm drain mean {drain:.4f} V")
+    for net, level in levels.items():
+        note(f"load {net} mean {level:.4f} V, held there in the frozen runs")
+    for net, gate in zip(product.gates, gates):
+        note(f"gate {net} over one LO period: {gate.min():.3f} to {gate.max():.3f} V")
 
     ratios, low, high = front_end(folder, temp, instances, drain)
     for name in sorted(ratios, key=lambda name: -low[name])[:12]:
         note(f"front ratio {ratios[name]:.4g}  ({low[name]:.3e} -> {high[name]:.3e} A^2/Hz)  {name}")
-    sources = [name for name in ratios if group_of(name, instances) == "source" and low[name] > 0]
+    sources = [name for name in ratios if group_of(name, instances, product) == "source" and low[name] > 0]
     for name in sources:
         note(f"source ratio {ratios[name]:.4f} (not applied; the signal takes the same path) {name}")
 
-    transfer, contributions, drains = frozen_phases(folder, temp, ports, instances, gates)
+    channels, drains = frozen_phases(folder, temp, ports, instances, gates, product, levels)
     for stem in ("tran", "front", "phases"):
         fallbacks = (folder / f"{stem}.log").read_text(errors="replace").count("Transient op finished")
         if fallbacks:
             note(f"{stem}: {fallbacks} operating points converged only by ngspice's transient fallback")
     note(f"least Gm drain over the phases {drains.min():.4f} V (phase {int(np.argmin(drains.min(axis=1)))})")
-    groups = {name: group_of(name, instances) for name in contributions}
-    check_source(transfer, contributions, groups)
 
-    result = est.estimate(phases, transfer, contributions, groups, ratios)
-    note(f"c1 {result.c1:.5g}, Gc {result.gain_db:.3f} dB, first-harmonic share {result.first_harmonic_share:.4f}")
-    note(f"F {result.factor:.4f} corrected, {result.factor_uncorrected:.4f} uncorrected")
-    for name, value in est.largest(result.generator_noise, 15):
-        note(f"{100 * value / result.noise:7.3f} %  {name}")
-    return est.figures(result, gain_tran_db)
+    lines = []
+    for label, (transfer, contributions) in channels.items():
+        groups = {name: group_of(name, instances, product) for name in contributions}
+        check_source(transfer, contributions, groups)
+        result = est.estimate(phases, transfer, contributions, groups, ratios)
+        title = f"channel {label}: " if label else ""
+        note(f"{title}c1 {result.c1:.5g}, Gc {result.gain_db:.3f} dB, first-harmonic share {result.first_harmonic_share:.4f}")
+        note(f"{title}F {result.factor:.4f} corrected, {result.factor_uncorrected:.4f} uncorrected")
+        for name, value in est.largest(result.generator_noise, 15):
+            note(f"{title}{100 * value / result.noise:7.3f} %  {name}")
+        lines += [(channel_name(name, label), value) for name, value in est.figures(result, gains[label])]
+    return lines
+
+
+def command(product=DOUBAL, title="nf"):
+    """Run the bench for a product, exiting non-zero with a one-line reason when it fails."""
+    try:
+        main(product)
+    except (est.EstimateError, BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{title}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (est.EstimateError, BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"nf: {error}", file=sys.stderr)
-        sys.exit(1)
+    command()

@@ -86,10 +86,11 @@ def lo_emf():
     return value
 
 
-def lo_source():
+def lo_source(frequency=LO_FREQUENCY, nodes=("lo_p", "lo_n")):
     """The LO as every whole-mixer bench drives it, from 100 ohm differential."""
     emf = lo_emf()
-    return (f"vlo_p lo_src_p 0 dc 0 sin(0 {emf / 2:.8g} {LO_FREQUENCY:.8g})\n"
-            f"vlo_n lo_src_n 0 dc 0 sin(0 {-emf / 2:.8g} {LO_FREQUENCY:.8g})\n"
-            "rlo_p lo_src_p lo_p 50\n"
-            "rlo_n lo_src_n lo_n 50\n")
+    node_p, node_n = nodes
+    return (f"vlo_p lo_src_p 0 dc 0 sin(0 {emf / 2:.8g} {frequency:.8g})\n"
+            f"vlo_n lo_src_n 0 dc 0 sin(0 {-emf / 2:.8g} {frequency:.8g})\n"
+            f"rlo_p lo_src_p {node_p} 50\n"
+            f"rlo_n lo_src_n {node_n} 50\n")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the output folder of `signoff run signoff/doubal.toml`."""
+"""Datasheet plots from the output folders of `signoff run` on signoff/doubal.toml and signoff/doubal_iq.toml."""
 
 import csv
 import math
@@ -158,11 +158,40 @@ def two_tone(folder, out):
     save(figure, out / "two_tone.png")
 
 
+def iq_pulses(folder, out):
+    path = folder / "spec" / "nf_iq" / "tt" / "tran.raw"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    plot = est.read_raw(path)[-1]
+    time = np.real(plot["time"])
+    figure, (gates, outputs) = plt.subplots(2, 1, figsize=(SIZE[0], 1.6 * SIZE[1]))
+    shown = time >= time[-1] - 2 / F_LO
+    start = time[shown][0]
+    for name in ("p0", "p90", "p180", "p270"):
+        gates.plot(1e9 * (time[shown] - start), np.real(plot[f"v(xdut.{name})"])[shown], label=name)
+    gates.set_xlabel("time (ns)")
+    gates.set_ylabel("switch gate (V)")
+    gates.set_ylim(-0.2, 2.5)
+    gates.legend(fontsize=8, ncol=4, loc="upper center")
+    gates.set_title("25 % pulses at the switch gates at tt (schematic LO path)", fontsize=9)
+    window = time >= time[0]
+    for label, net in (("I", "ifi"), ("Q", "ifq")):
+        wave = np.real(plot[f"v({net}_p)"]) - np.real(plot[f"v({net}_n)"])
+        outputs.plot(1e9 * (time[window] - time[0]), 1e3 * wave[window], label=label)
+    outputs.set_xlabel("time (ns)")
+    outputs.set_ylabel("IF output (mV, differential)")
+    outputs.legend(fontsize=8)
+    outputs.set_title("I and Q outputs at -40 dBm, tt (noise bench transient)", fontsize=9)
+    save(figure, out / "iq_pulses.png")
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "doubal"
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc"
+    folder_iq = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "build" / "signoff" / "doubal_iq"
     for plot in (if_spectrum, gain_and_noise, lo_at_the_quad, noise_shares, two_tone):
         plot(folder, out)
+    iq_pulses(folder_iq, out)
 
 
 if __name__ == "__main__":

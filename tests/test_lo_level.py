@@ -13,39 +13,22 @@ import ngspice_run  # noqa: E402
 from ngspice_run import BenchError  # noqa: E402
 
 
-class Captured(Exception):
-    pass
-
-
-def nf_transient_deck(monkeypatch, tmp_path):
-    decks = []
-
-    def capture(folder, stem, body, title, timeout=1500):
-        decks.append(body)
-        raise Captured
-
-    monkeypatch.setattr(nf, "run_ngspice", capture)
-    with pytest.raises(Captured):
-        nf.transient(tmp_path, 27.0)
-    return decks[0]
-
-
 def test_default_level_is_minus_5_dbm(monkeypatch):
     monkeypatch.delenv("SIGNOFF_LO_EMF", raising=False)
     assert "sin(0 0.2515 " in ngspice_run.lo_source()
 
 
-def test_changed_level_reaches_both_decks(monkeypatch, tmp_path):
+def test_changed_level_reaches_both_decks(monkeypatch, tmp_path, first_deck):
     monkeypatch.setenv("SIGNOFF_LO_EMF", "0.159")
-    assert "vlo_p lo_src_p 0 dc 0 sin(0 0.0795 " in nf_transient_deck(monkeypatch, tmp_path)
+    assert "vlo_p lo_src_p 0 dc 0 sin(0 0.0795 " in first_deck(lambda: nf.transient(tmp_path, 27.0))
     assert "vlo_n lo_src_n 0 dc 0 sin(0 -0.0795 " in model.transient_deck("src_p", "src_n")
     assert "0.2515" not in model.transient_deck("src_p", "src_n")
 
 
 @pytest.mark.parametrize("text", ["-5dBm", "", "nan", "-0.2", "0"])
-def test_garbled_level_fails(monkeypatch, tmp_path, text):
+def test_garbled_level_fails(monkeypatch, tmp_path, first_deck, text):
     monkeypatch.setenv("SIGNOFF_LO_EMF", text)
     with pytest.raises(BenchError):
         ngspice_run.lo_source()
     with pytest.raises(BenchError):
-        nf_transient_deck(monkeypatch, tmp_path)
+        first_deck(lambda: nf.transient(tmp_path, 27.0))

@@ -94,6 +94,37 @@ def test_complex_transfer_keeps_magnitude():
     assert est.first_harmonic_share(transfer) == pytest.approx(8 / math.pi ** 2, rel=1e-4)
 
 
+# A channel of the 25 % I/Q mixer: a quarter-period pulse less the same pulse half a period later
+
+def quarter_channel(count=K):
+    position = np.arange(count) / count
+    return np.where(position < 0.25, 1.0, 0.0) - np.where((position >= 0.5) & (position < 0.75), 1.0, 0.0)
+
+
+def test_quarter_pulse_channel_known_answer():
+    transfer = quarter_channel()
+    # 2 (2/pi) sin(pi/4) over 2, against 2/pi for the 50 % quad: 3 dB less
+    assert est.conversion_gain(transfer) == pytest.approx(2 / math.pi * math.sin(math.pi / 4), rel=1e-4)
+    assert 20 * math.log10(est.conversion_gain(transfer) / (2 / math.pi)) == pytest.approx(-3.01, abs=0.01)
+    # Half the period carries no signal and no source noise, so the share and F match the 50 % switch
+    assert est.first_harmonic_share(transfer) == pytest.approx(8 / math.pi ** 2, rel=1e-4)
+    contributions, groups = source_only(transfer)
+    result = est.estimate(PHASES, transfer, contributions, groups, {})
+    assert result.factor == pytest.approx(math.pi ** 2 / 8, rel=1e-4)
+
+
+def test_quarter_pulse_output_noise_counts_in_full():
+    # A generator after the switches (a load) adds its density whether or not a switch conducts
+    transfer = quarter_channel()
+    contributions, groups = source_only(transfer)
+    load = np.full(K, float(np.mean(contributions["onoise_rrf_p_thermal"])))
+    contributions["onoise_r.xdut.xquad.xr1.rbody_thermal"] = load
+    groups["onoise_r.xdut.xquad.xr1.rbody_thermal"] = "quad"
+    result = est.estimate(PHASES, transfer, contributions, groups, {})
+    assert result.factor == pytest.approx(math.pi ** 2 / 8 * 1.5, rel=1e-4)
+    assert result.shares()["quad"] == pytest.approx(100 / 3, rel=1e-6)
+
+
 # Front-end scaling
 
 def gate_resistance(frequency, rg=20e3, cin=10e-12, rs=100.0):

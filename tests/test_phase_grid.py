@@ -31,15 +31,7 @@ def test_garbled_grid_fails(monkeypatch, phases, shift):
         nf.phase_grid()
 
 
-def test_transient_deck_holds_the_well_junctions(monkeypatch, tmp_path):
-    decks = []
-
-    def capture(folder, stem, body, title, timeout=1500):
-        decks.append(body)
-        raise RuntimeError("captured")
-
-    monkeypatch.setattr(nf, "run_ngspice", capture)
-    with pytest.raises(RuntimeError):
-        nf.transient(tmp_path, 27.0)
-    assert "xwells vdd if_p if_n if_buffer_wells" in decks[0]
-    assert "if_buffer_wells.spice" in decks[0]
+def test_transient_deck_holds_the_well_junctions(tmp_path, first_deck):
+    deck = first_deck(lambda: nf.transient(tmp_path, 27.0))
+    assert "xwells vdd if_p if_n if_buffer_wells" in deck
+    assert "if_buffer_wells.spice" in deck

@@ -14,12 +14,12 @@ SIZE_KEYS = ("w", "l", "nf")
 
 # (bench file, instance in it, cell netlist, device in it)
 COPIES = [
-    ("core_probes.spice", "xprobe_gm_p", "gm_pair", "xm1"),
-    ("core_probes.spice", "xprobe_gm_n", "gm_pair", "xm2"),
-    ("core_probes.spice", "xprobe_quad_1", "quad", "xm1"),
-    ("core_probes.spice", "xprobe_quad_2", "quad", "xm2"),
-    ("core_probes.spice", "xprobe_quad_3", "quad", "xm3"),
-    ("core_probes.spice", "xprobe_quad_4", "quad", "xm4"),
+    ("gm_probes.spice", "xprobe_gm_p", "gm_pair", "xm1"),
+    ("gm_probes.spice", "xprobe_gm_n", "gm_pair", "xm2"),
+    ("quad_probes.spice", "xprobe_quad_1", "quad", "xm1"),
+    ("quad_probes.spice", "xprobe_quad_2", "quad", "xm2"),
+    ("quad_probes.spice", "xprobe_quad_3", "quad", "xm3"),
+    ("quad_probes.spice", "xprobe_quad_4", "quad", "xm4"),
     ("bias_start.sp", "xprobe_tail", "gm_pair", "xm3"),
     ("bias_start.sp", "xprobe_bleed", "gm_pair", "xmb1"),
     ("gm_geff.sp", "xreplica", "bias", "xmrc"),
