@@ -151,7 +151,7 @@ iq_cells: netlist layout
 	@mkdir -p build/iq_cells
 	@rm -f $(IQ_CELL_LOGS)
 	@$(MAKE) --no-print-directory -j 4 $(IQ_CELL_LOGS)
-	$(call report_logs,$(IQ_CELL_LOGS),settle_us|gain_i_db)
+	$(call report_logs,$(IQ_CELL_LOGS),settle_us|gain_i_db|order_ok)
 
 $(IQ_CELL_LOGS): build/iq_cells/%.log:
 	@signoff sim bench/iq_cells.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4, E6 (the I/Q variant), F2, F3 and G1, G2, G4 to G8 (the macro and power-down) belong to parts not built yet and stand in signoff/pending under those parts. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4 and E6 came from the same review of the plan and shaped the I/Q variant, which is now built. F2, F3 and G1, G2, G4 to G8 (the macro and power-down) belong to parts not built yet and stand in signoff/pending under those parts. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - minor
      - The datasheet gives the LO range from ``make lo_range``, which runs lo_start, conv and nf at -15, -10, 0 and +5 dBm: every row holds over the whole range, and the crossing holds its 0.75 vdd target from -10 dBm up.
      - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (open in signoff/pending) and the drain margin 0.035 V at ss_hot.
+   * - E1
+     - The single mixer's skewed limiter stages would give both 2 f_LO clocks the same excess duty, which a servo on their difference cannot see. Both divider latches would then be transparent together for 50 to 85 ps of each edge, and p0 and p180 would come out wider than p90 and p270 (0.6 dB of I to Q gain error at tt, 1.0 dB at ss_cold, image rejection 29 and 25 dB).
+     - serious
+     - ``lo_limiter_2x`` is unskewed (three stages of p/n 3 to 3.5), and a servo on each output holds that output's own duty at 50 % against vdd/2 from a res_high_po divider. The overlap that the switches need is made only in the pulse drivers of ``lo_quadrature``.
+     - iq_lo_settled at every corner in the CI run at 7b5e7eb prints each clock's duty (49.86 to 50.16 %), the time both clocks are high (2.9 ps a period at most), the four pulse widths (within 1.5 ps of each other at each corner) and the crossing of adjacent pulses (0.886 vdd or above, row lo_crossing). The rows gain_mismatch (0.005 dB at most), phase_error (0.02 degrees at most) and image_rejection (71.7 dB at least) hold at every corner, and image_rejection_mismatch reads 33.3 dB at the least of 30 samples at tt.
+   * - E2
+     - Followers sinking 0.5 mA from the constant-gm vbn fall to 0.35 mA at ss_cold, and the -18 dBm tone draws up to 0.5 mA from the load, so the falling follower cuts off and clipping alone costs 1.2 to 1.9 dB against the 1 dB row.
+     - serious
+     - ``if_buffer_iq`` sets its sinks by a res_high_po reference of its own, 0.89 mA at tt and 0.71 mA at ss_cold, 1.5 times the peak load current there. The first sizing was too weak (doc/failures/iq-buffer-sinks.md).
+     - The compression row at every corner (0.44 dB at ss_cold, the worst). iq_conv prints the least follower current under the -18 dBm tone (0.10 mA at ss_cold) and the sink headroom (0.10 V there).
+   * - E3
+     - Changed in place, ``lo_limiter`` would lose the first-stage loop that lo_loop_margin measures and the skew that sets doubal's quad gate crossing, and ``if_buffer`` at another current would change doubal's headroom and noise. The duty servo is a new feedback loop, and a servo on a difference sets no common mode during the ramp.
+     - serious
+     - ``lo_limiter_2x``, ``lo_quadrature``, ``quad_iq`` and ``if_buffer_iq`` are new cells, and no file of doubal's cells changed. Each first stage keeps its own 110 kohm feedback resistor, and the servo trims it through 220 kohm.
+     - iq_servo_step at every corner: a 0.4 pC kick on the integrating node settles with at most one overshoot, 3.3 % at the most (rows servo_overshoot and servo_overshoots). iq_lo_start at every corner: the LO path reaches full swing with its pulses in order 0.90 to 0.96 us after the start of a 1 us ramp (row lo_start). signoff/doubal.toml ended SIGNOFF PASS in the same run.
+   * - E4
+     - With the variant and the drawn cells CI would grow to about 300 CPU minutes, since the variant's 34 LO-path runs, its whole-circuit transients at two levels and four corners and its noise runs add about 140.
+     - serious
+     - Each configuration has its own line of the CPU budget. The variant takes gain, mismatch, phase, rejection and compression from one transient a corner (the tone steps from -40 to -18 dBm half way), and its 30 mismatch samples run on the LO path and switches alone for 0.1 us from the operating point. Its whole-circuit transients start with the pulses held high, so 0.2 us of settling is enough (doc/failures/iq-start-state.md).
+     - The CI run at 7b5e7eb printed 37.1 CPU minutes for signoff/doubal_iq.toml with its fault, against its line of 45.
+   * - E6
+     - With RL_iq of 1.8 kohm, 2 pF to vdd and the single mixer's 1 pF CF, each load node would see 4 pF and the IF pole would sit near 21 MHz, costing 1 dB and 27 degrees at 10.7 MHz.
+     - minor
+     - RL_iq (1.8 kohm), the caps to vdd (1.54 pF a node) and CF were sized together, and CF is left out: the caps to vdd already shunt the 2 f_LO ripple, and a cap across the nodes counts twice. The pole sits at 42 to 65 MHz over the corners.
+     - The gain rows at every corner (9.63 dB at least). The cell bench iq_channel (``make iq_cells``) prints the pole.

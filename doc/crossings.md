@@ -31,3 +31,27 @@ which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, 
 Every row of the specification holds at the three crossings. The one miss is a design target, not a row: at ff_low_hot the quad gates cross at 0.723 vdd (0.740 in lo_start), under the 0.75 vdd that the plan asks of the limiter. Fast NMOS pull-downs against a low supply lower the crossing, and the skew of the last stage does not make up for it. The Gm drain keeps 0.31 V above Vdsat there, so the target's purpose still holds. It stays listed in signoff/pending as `lo_crossing_ff_low_hot`.
 
 The quad current at ff_low_hot is the least of the four corners and crossings, because the bleed takes most of the fast, hot Gm current while the quad current follows the bleeder diode's Vsg, which is lowest there.
+
+## LO path of the I/Q variant
+
+The LO path of `doubal_iq` (`lo_limiter_2x` and `lo_quadrature` into the gates of `quad_iq`, all schematics with estimated wire loads) was run at the same three crossings on the circuits of commit 7b5e7eb, with
+
+```
+make crossings CROSSING_BENCHES=iq_lo_start
+make crossings CROSSING_BENCHES=iq_lo_settled
+```
+
+iq_lo_start starts from a 1 us supply ramp and iq_lo_settled from the operating point with the supply up. Both ran to the end at every crossing, and nothing failed.
+
+| Figure | Limit or target | ff_low_hot | ss_hot_high | ss_cold_low |
+|---|---|---|---|---|
+| LO path at full swing with its pulses in order (us, iq_lo_start) | at most 2 | 0.90 | 0.90 | 0.94 |
+| Pulses in the order p0, p90, p180, p270 at the end (iq_lo_start) | 1 | 1 | 1 | 1 |
+| Clock duty of ck_p and ck_n at vdd/2 (%, iq_lo_settled) | 50 (servo) | 49.67 / 49.77 | 49.88 / 50.03 | 50.03 / 50.03 |
+| Time both clocks are above vdd/2 (ps a clock period, iq_lo_settled) | small | 0 | 0 | 0.5 |
+| Pulse widths at vdd/2 (ps, iq_lo_settled) | equal | 676 to 678 | 690 to 693 | 653 |
+| Lowest crossing of adjacent pulses (fraction of vdd, iq_lo_settled) | at least 0.75 | 0.956 | 0.952 | 0.871 |
+| Image rejection from the switch currents (dB, iq_lo_settled) | at least 30 | 65.4 | 62.6 | 101.9 |
+| LO path supply current (mA, iq_lo_settled) | | 1.36 | 1.30 | 1.24 |
+
+The image rejection of the nominal circuit is limited by the simulator's numerical noise (the I to Q gain reads 0.01 dB at most and the phase 0.002 degrees), so the differences between crossings mean nothing. The crossings of the whole variant (gain, noise, compression) were not run.

@@ -1,6 +1,6 @@
 # Doubal: double-balanced CMOS downconversion mixer, SKY130
 
-Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz low-side LO. It is a Gilbert cell carried over to 1.8 V NMOS: a resistively degenerated Gm pair, an NMOS switching quad with res_high_po loads, an inverter-chain LO limiter that drives the quad rail to rail, AC-coupled source followers in deep n-well at the IF behind 1 pF across the load nodes, and a constant-gm bias with its start-up. The IP draws 9.1 mW at the typical corner, gives 7.2 to 7.5 dB of conversion gain from the source EMF over process, supply and temperature, and has a DSB noise figure estimate of 8.2 to 9.3 dB from 200 ohm. All six cells are drawn, and every figure below is simulated on their extracted layouts.
+Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz low-side LO. It is a Gilbert cell carried over to 1.8 V NMOS: a resistively degenerated Gm pair, an NMOS switching quad with res_high_po loads, an inverter-chain LO limiter that drives the quad rail to rail, AC-coupled source followers in deep n-well at the IF behind 1 pF across the load nodes, and a constant-gm bias with its start-up. The IP draws 9.1 mW at the typical corner, gives 7.2 to 7.5 dB of conversion gain from the source EMF over process, supply and temperature, and has a DSB noise figure estimate of 8.2 to 9.3 dB from 200 ohm. All six cells are drawn, and every figure below is simulated on their extracted layouts. The I/Q pair `doubal_iq`, which shares the front end, has its own section at the end.
 
 ## Block diagram
 
@@ -137,3 +137,103 @@ All six cells are drawn with the PDK's device generators in Magic, one script a 
 The cells add up to about 40,100 um2. The MIM caps of `rf_input` and `if_buffer` take most of it.
 
 ![The six cells, placed roughly as in the macro's floorplan](cells_layout.png)
+
+## Doubal I/Q: the I/Q pair with a 25 % LO
+
+`doubal_iq` gives the same downconversion in two channels 90 degrees apart, for a low-IF or image-reject receiver. It takes the LO at twice its frequency (846.44 MHz), divides it by two into four 25 % pulses and steers one Gm pair through eight switches, so that each Gm drain sees exactly one conducting switch at every instant. A channel reads 9.6 to 9.8 dB of conversion gain from the source EMF over the four corners, the two channels match within 0.005 dB and 0.02 degrees, and the whole IP draws 12.9 mW at tt. `bias`, `rf_input` and `gm_pair` are doubal's cells, unchanged and simulated from their extracted layouts. The four new cells are schematics with estimated wire loads, since the plan draws them after the macro.
+
+```
+                            4 x RL_iq, C to vdd
+  lo2_p --+---------------+  ck  +----------------+ p0 p90 p180 p270 +---------+ ip in qp qn +---------------+ ifi_p/n
+  lo2_n --| lo_limiter_2x |----->| lo_quadrature  |----------------->| quad_iq |------------>| if_buffer_iq  |-------->
+          | unskewed, with|      | /2, 25 % AND,  |                  | 8 nfet  |             | x2            | ifq_p/n
+          | duty servo    |      | skewed drivers |                  +----+----+             +---------------+
+          +---------------+      +----------------+                  gm_p ^ ^ gm_n
+  rf_p/n --> rf_input --> gm_pair (bias, bleeders as in doubal) ---------+ +
+```
+
+### Pins
+
+| Pin | Direction | Function | Notes |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | 12.9 mW at tt with the LO running |
+| vss | ground | substrate and ground | |
+| rf_p, rf_n | input | RF, differential | as doubal's: 10 pF MIM coupling, high impedance, gain taken from the EMF of a 200 ohm source |
+| lo2_p, lo2_n | input | 2 f_LO, differential | 846.44 MHz, -5 dBm from 100 ohm differential (0.503 V peak EMF), AC-coupled into self-biased inverters |
+| ifi_p, ifi_n | output | I channel IF, differential | source followers, each pair specified into 1 kohm in parallel with 2 pF, differential |
+| ifq_p, ifq_n | output | Q channel IF, differential | as the I channel; with the RF above the LO, Q leads I by 90 degrees |
+
+### How it works
+
+Each Gm drain feeds four switches, one for each quarter of the LO period: gm_p goes through p0 to ip, p90 to qp, p180 to in and p270 to qn, and gm_n through the same pulses to in, qn, ip and qp. A channel's switching function is therefore a 25 % pulse less the same pulse half a period later. Its fundamental is 2 (2/pi) sin(pi/4) = 0.90 against 4/pi = 1.27 for doubal's 50 % quad, 3 dB less. But each load now carries a Gm side's current for only two quarters of the period, so RL_iq is 1.8 kohm for the same mean drop as doubal's 0.9 kohm, which gives 6 dB back. A channel thus reads about 2.3 dB above doubal (9.78 against 7.41 dB at tt).
+
+We use a 25 % LO because a 50 % I/Q pair needs either two Gm pairs, which doubles the front end's power and input capacitance, or one Gm pair whose current splits between an I switch and a Q switch at every instant, which couples the channels. With 25 % pulses exactly one switch conducts on each Gm drain at a time, so the Gm pair, its input network and its bias can be shared, and two channels cost one front end.
+
+The 2 f_LO limiter is unskewed, and a servo on each output holds its own duty at 50 % against vdd/2 from a res_high_po divider, trimming the first inverter's bias through 220 kohm. The divider's two latches are then never transparent together (in the nominal circuit both clocks are above vdd/2 for 3 ps a period at most), so p0 to p270 come out equal. The overlap that keeps a switch on during each hand-over is made only in the pulse drivers, whose fast rise and slow fall make adjacent pulses cross at 0.88 vdd or above. The divider can start in either of its two states, which inverts I and Q together and keeps the pulse order.
+
+Both loads of a channel conduct in the same two quarters, so they carry a common-mode ripple at 2 f_LO. Two MIM units of 0.77 pF from each load node to vdd cut it to 29 to 46 mV. A cap across the load nodes would not filter it and would count twice in the IF pole, so there is none: RL_iq and the caps to vdd put the pole at 42 MHz (ss_cold) to 65 MHz (ff_hot), which costs 0.1 to 0.3 dB at 10.7 MHz. The ripple and the pole come from the cell bench `iq_channel` (table below).
+
+The buffers are doubal's followers with their sinks set by a res_high_po reference of their own (0.89 mA at tt and 0.71 mA at ss_cold) rather than by the constant-gm current, which would fall to 0.35 mA at ss_cold and cut the falling follower off under the -18 dBm tone. The coupling time constant is 0.2 us.
+
+With the LO absent the LO path rests with all four pulses low, no switch conducts and the loads rise to vdd. When the LO starts, the follower gates refill from vbuf, so the IF outputs need about a microsecond to reach their common mode (doc/failures/iq-start-state.md). The whole-circuit benches start with the pulses held high to skip that.
+
+### Electrical characteristics
+
+Min, typ and max are taken over the four locked corners of doubal, which signoff/doubal_iq.toml writes out. Typ is tt. Every figure comes from one `.ci/run` on a clean clone of commit 7b5e7eb with an empty HOME, whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions and the four new cells from their schematics. The rows are our own, since the specification names the variant as later work and locks none of its figures.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain of each channel, source EMF to its load, -40 dBm | 9.63 | 9.78 | 9.78 | dB | at least 7 | iq_conv |
+| Gain mismatch between I and Q | 0.0003 | 0.003 | 0.005 | dB | at most 0.3 | iq_conv |
+| Quadrature phase error at 10.7 MHz | 0.001 | 0.012 | 0.020 | deg | at most 2 | iq_conv |
+| Image rejection from the I and Q phasors | 71.7 | 73.7 | 78.8 | dB | at least 30 | iq_conv |
+| Image rejection left by the LO path and switches, 30 mismatch samples at tt | 33.3 | 45.6 (median) | 62.4 | dB | at least 25 in each | iq_lo_settled |
+| Compression, gain at -40 dBm less gain at -18 dBm | 0.27 | 0.33 | 0.44 | dB | at most 1 | iq_conv |
+| DSB noise figure estimate, I and Q | 8.21 | 8.93 | 9.31 | dB | at most 11 | nf_iq (estimate) |
+| Supply power with the LO running | 9.69 | 12.95 | 17.45 | mW | at most 15 at tt | iq_conv |
+| LO path at full swing with its pulses in order, from a 1 us supply ramp | 0.90 | 0.90 | 0.96 | us | at most 2 | iq_lo_start |
+| Duty servo overshoot after a kick on its integrating node | 0.56 | 3.27 | 3.27 | % | at most 10, one overshoot | iq_servo_step |
+| Lowest crossing of adjacent pulses at the switch gates | 0.886 | 0.926 | 0.951 | vdd | at least 0.75 | iq_lo_settled |
+
+Power is limited at tt only, so the ff_hot figure (17.45 mW) is no miss. The nominal image rejection is set by the simulator's numerical noise, not by the circuit. Under mismatch the LO path and the switches leave a phase error of 0.13 degrees sigma (0.53 at most) and a gain error of 0.14 dB sigma (0.38 at most), from which the least sample reads 33.3 dB. The load resistors' mismatch, which adds its own gain error at the IF, is not in that bench.
+
+Design figures of the same run:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Clock duty of ck_p and ck_n at vdd/2 (%, iq_lo_settled) | 50.08 / 50.16 | 49.86 / 49.90 | 49.90 / 50.01 | 49.99 / 50.03 |
+| Time both clocks are above vdd/2 (ps a clock period, iq_lo_settled) | 2.9 | 0 | 0 | 0.1 |
+| Pulse widths at vdd/2, p0 to p270 (ps, iq_lo_settled) | 661.5 to 662.8 | 654.3 to 654.9 | 690.6 to 692.1 | 666.5 to 667.6 |
+| LO path supply current (mA, iq_lo_settled) | 1.37 | 1.23 | 1.31 | 1.58 |
+| Servo settling to 2 % after the kick (ns, iq_servo_step) | 201 | 171 | 152 | 109 |
+| Least Gm drain margin above Vdsat, -40 / -18 dBm (V, iq_conv) | 0.430 / 0.322 | 0.409 / 0.308 | 0.182 / 0.075 | 0.418 / 0.293 |
+| Least switch current of a side, -40 / -18 dBm (mA, iq_conv) | 0.48 / 0.13 | 0.44 / 0.13 | 0.64 / 0.24 | 0.56 / 0.16 |
+| Sink headroom above Vdsat, -40 / -18 dBm (V, iq_conv) | 0.40 / 0.20 | 0.29 / 0.10 | 0.53 / 0.33 | 0.54 / 0.33 |
+| Least follower current and peak load current at -18 dBm (mA, iq_conv) | 0.21, 0.48 | 0.10, 0.46 | 0.29, 0.47 | 0.35, 0.47 |
+| Frozen-phase gain Gc beside the transient gain, I (dB, nf_iq) | 10.12 / 9.77 | 9.94 / 9.61 | 9.97 / 9.68 | 10.08 / 9.63 |
+| Output noise shares, I: Gm pair, source, switches and loads, buffer (%, nf_iq) | 68, 17, 10, 5 | 64, 20, 11, 5 | 67, 15, 12, 5 | 69, 16, 9, 6 |
+
+The noise figure is referred to the transient gain, the larger of the two estimates at every corner (doc/noise_estimate.md, section on the I/Q variant). At ss_cold the follower keeps 0.10 mA at the negative peak of the -18 dBm tone and the sink 0.10 V of headroom, the thinnest figures of the buffers. The planted fault `iq_p90_p270_swap` swaps the p90 and p270 gates on the gm_p side of `quad_iq`. In the same run it dropped the Q gain to -27 to -33 dB and the image rejection to -0.1 dB at every corner, so image_rejection failed as it must. The LO path was also run at the three crossings of the ranges (doc/crossings.md), where it settles in 0.90 to 0.94 us and its pulses cross at 0.87 vdd or above.
+
+### Cell benches
+
+Each new cell also has a bench of its own, which feeds it from bench sources with real edges and loads it with its next stage or a stand-in of kit devices. They are not in CI. `make iq_cells` ran them at the four corners on the cells of commit 7b5e7eb, all schematics.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Limiter duty of ck_p and ck_n at vdd/2 (%) | 50.05 / 50.03 | 50.05 / 50.07 | 49.93 / 49.93 | 49.98 / 50.00 | lo_limiter_2x_duty |
+| Limiter settling to full swing and 47 to 53 % duty from a 1 us ramp (us) | 0.96 | 1.01 | 1.00 | 0.90 | lo_limiter_2x_duty |
+| Limiter supply current with its servo (mA) | 0.44 | 0.37 | 0.42 | 0.56 | lo_limiter_2x_duty |
+| Pulse widths at vdd/2 (ps) | 655 | 638 to 639 | 683 | 659 to 660 | lo_quadrature_pulses |
+| Lowest crossing of adjacent pulses (fraction of vdd) | 0.936 | 0.845 | 0.962 | 0.948 | lo_quadrature_pulses |
+| Clock input capacitance of lo_quadrature (fF) | 42.2 | 40.9 | 41.4 | 43.4 | lo_quadrature_pulses |
+| Divider and drivers, supply power (mW) | 1.53 | 1.32 | 1.39 | 1.78 | lo_quadrature_pulses |
+| IF pole of the load nodes (MHz) | 51.3 | 42.0 | 52.6 | 64.6 | iq_channel |
+| 2 f_LO common-mode ripple on a load pair (mV) | 35 | 29 | 42 | 46 | iq_channel |
+| Sink current, mean (mA) | 0.89 | 0.71 | 0.98 | 1.09 | iq_channel |
+
+The limiter bench loads each output with two kit inverters, about the 42 fF of the divider's clock input. The divider bench makes its clocks with bench pulse sources through kit inverters, and iq_channel drives the switches with bench pulses that cross at 0.80 vdd, so their figures cover each cell alone. With the cells together, iq_lo_settled and iq_conv give the figures of the table above.
+
+![The four pulses at the switch gates and the I and Q outputs at tt](iq_pulses.png)
+
+The plot is made by `make plots` (doc/plots.py, function iq_pulses) from the transient of the nf_iq bench at tt of the same CI run.

@@ -79,6 +79,26 @@ The even bands and the IF itself stay far below. The bands through k = 11 carry 
 
 The bench log `nf.log` in the run folder lists the front-end ratios, the least Gm drain voltage over the phases, c1, the first-harmonic share and the fifteen largest generators.
 
+## The I/Q variant
+
+`bench/nf_iq.py` runs the same estimator on `doubal_iq`. It describes that top level to `bench/nf.py` (its LO path, its four pulse nets p0 to p270 and its two IF outputs), and nf.py then freezes the four pulses at each phase, runs one noise analysis for each channel in the same session and prints each figure with the channel before its unit (`nf_dsb_i_db`, `nf_dsb_q_db`). A channel's switching function is a 25 % pulse less the same pulse half a period later, so its fundamental is 0.90 against 1.27 for the 50 % quad and half the period carries no signal. The estimator needs no change for that: with a noiseless switch the first-harmonic share is still 8/pi^2 and F is pi^2/8, and a generator after the switches adds its full density. `tests/test_nf_estimate.py` holds both as known answers, and `tests/test_nf_iq.py` checks the variant's decks.
+
+Two things differ from `doubal`.
+
+- A static phase that holds one pulse high puts the whole current of a Gm side into one load, twice the load's running mean, because each load conducts for two quarters of the period and its cap to vdd holds the mean in between. The first run at tt left that alone: the load nodes sat 0.5 V low, the Gm drains lost their margin and Gc read 8.80 dB against a transient gain of 9.77 dB. The frozen runs now hold each load node at its mean from the transient through a noiseless 1 H choke, which fixes its DC and leaves it free at 10.7 MHz. Gc then reads 10.13 dB at tt, near the 10 dB that the plan expects of a channel.
+- The LO path rests with all four pulses low at the operating point, so the transient starts with every pulse held high by `.ic` (doc/failures/iq-start-state.md). It settles for 0.2 us and takes the transient gain over two IF periods.
+
+Where a channel's switches are all off its transfer is zero, and the check of the source noise against |H|^2 4kT0 Rs/2 skips those phases, since both sides are round-off there.
+
+The phase grid was checked at tt on commit 7b5e7eb's circuits with four IF periods in the transient:
+
+| Phases | Grid offset 0 | Offset 1/2 step |
+|---|---|---|
+| 128 | 8.873 | 8.973 |
+| 256 | 8.923 | 8.916 |
+
+Figures are nf_dsb_i_db in dB (Q reads within 0.003 dB). At 128 phases half a step moves the figure by 0.10 dB, at 256 by 0.007 dB, so the variant also runs 256 phases. A corner takes about 180 s of CPU.
+
 ## Limits of the estimate
 
 - The limiter is left out, because a balanced cell rejects its noise to first order.
