@@ -90,6 +90,14 @@ define report_logs
 done; exit $$status
 endef
 
+# Fresh logs in $(1), made $(3) at a time by the pattern rule of $(2), then reported as above
+define run_logs
+@mkdir -p $(1)
+@rm -f $(2)
+@$(MAKE) --no-print-directory -j $(3) $(2)
+$(call report_logs,$(2),$(4))
+endef
+
 # Shortest bench of each block at the crossings that the locked corners leave out, outside CI
 CROSSING_CORNERS := ff_low_hot ss_hot_high ss_cold_low
 CROSSING_BENCHES := bias_start lo_start lo_loop conv iq_lo_start iq_lo_settled
@@ -110,10 +118,7 @@ EXTRACTION_CONFIG.merged := signoff/doubal.toml
 EXTRACTION_CONFIG.signoff := bench/extraction.toml
 
 extraction_check: netlist layout
-	@mkdir -p build/extraction_check
-	@rm -f $(EXTRACTION_LOGS)
-	@$(MAKE) --no-print-directory -j 4 $(EXTRACTION_LOGS)
-	$(call report_logs,$(EXTRACTION_LOGS),gain_db|settle_us|nf_dsb_db)
+	$(call run_logs,build/extraction_check,$(EXTRACTION_LOGS),4,gain_db|settle_us|nf_dsb_db)
 
 $(EXTRACTION_LOGS): build/extraction_check/%.log:
 	@/usr/bin/time -f "cpu %U %S" -o build/extraction_check/$*.time \
@@ -134,10 +139,7 @@ LO_RANGE_LOGS := $(foreach bench,$(LO_RANGE_BENCHES),$(foreach corner,$(LO_RANGE
 # signoff judges each row at every corner given by --corner, the tt-only power
 # row included, so its exit code is not used. A run fails when it prints no figures.
 lo_range: netlist layout
-	@mkdir -p build/lo_range
-	@rm -f $(LO_RANGE_LOGS)
-	@$(MAKE) --no-print-directory -j 3 $(LO_RANGE_LOGS)
-	$(call report_logs,$(LO_RANGE_LOGS),gain_db|settle_us|nf_dsb_db)
+	$(call run_logs,build/lo_range,$(LO_RANGE_LOGS),3,gain_db|settle_us|nf_dsb_db)
 
 $(LO_RANGE_LOGS): build/lo_range/%.log:
 	@signoff sim signoff/doubal.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
@@ -148,10 +150,7 @@ IQ_CELL_BENCHES := lo_limiter_2x_duty lo_quadrature_pulses iq_channel
 IQ_CELL_LOGS := $(foreach bench,$(IQ_CELL_BENCHES),$(foreach corner,tt ss_cold ss_hot ff_hot,build/iq_cells/$(bench).$(corner).log))
 
 iq_cells: netlist layout
-	@mkdir -p build/iq_cells
-	@rm -f $(IQ_CELL_LOGS)
-	@$(MAKE) --no-print-directory -j 4 $(IQ_CELL_LOGS)
-	$(call report_logs,$(IQ_CELL_LOGS),settle_us|gain_i_db|order_ok)
+	$(call run_logs,build/iq_cells,$(IQ_CELL_LOGS),4,settle_us|gain_i_db|order_ok)
 
 $(IQ_CELL_LOGS): build/iq_cells/%.log:
 	@signoff sim bench/iq_cells.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
@@ -185,10 +184,7 @@ NF_GRID_SHIFTS := 0 0.5
 NF_GRID_LOGS := $(foreach corner,$(NF_GRID_CORNERS),$(foreach count,$(NF_GRID_COUNTS),$(foreach shift,$(NF_GRID_SHIFTS),build/nf_grid/nf.$(corner).$(count).$(shift).log)))
 
 nf_grid: netlist layout
-	@mkdir -p build/nf_grid
-	@rm -f $(NF_GRID_LOGS)
-	@$(MAKE) --no-print-directory -j 2 $(NF_GRID_LOGS)
-	$(call report_logs,$(NF_GRID_LOGS),nf_dsb_db)
+	$(call run_logs,build/nf_grid,$(NF_GRID_LOGS),2,nf_dsb_db)
 
 $(NF_GRID_LOGS): build/nf_grid/%.log:
 	@signoff sim signoff/doubal.toml nf --corner $(word 2,$(subst ., ,$*)) --samples 0 -j 1 \
@@ -203,10 +199,7 @@ BAND_F_LO := 423.22e6
 BAND_F_IF := 10.7e6
 
 noise_bands: netlist layout
-	@mkdir -p build/noise_bands
-	@rm -f $(BAND_LOGS)
-	@$(MAKE) --no-print-directory -j 3 $(BAND_LOGS)
-	$(call report_logs,$(BAND_LOGS),gain_db)
+	$(call run_logs,build/noise_bands,$(BAND_LOGS),3,gain_db)
 
 $(BAND_LOGS): build/noise_bands/%.log:
 	@k=$(word 2,$(subst ., ,$*)); side=$(word 3,$(subst ., ,$*)); \
