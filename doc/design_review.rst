@@ -156,7 +156,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - Followers sinking 0.5 mA from the constant-gm vbn fall to 0.35 mA at ss_cold, and the -18 dBm tone draws up to 0.5 mA from the load, so the falling follower cuts off and clipping alone costs 1.2 to 1.9 dB against the 1 dB row.
      - serious
      - ``if_buffer_iq`` sets its sinks by a res_high_po reference of its own, 0.89 mA at tt and 0.71 mA at ss_cold, 1.5 times the peak load current there. The first sizing was too weak (doc/failures/iq-buffer-sinks.md).
-     - The compression row at every corner (0.44 dB at ss_cold, the worst). iq_conv prints the least follower current under the -18 dBm tone (0.10 mA at ss_cold) and the sink headroom (0.10 V there).
+     - The compression row at every corner (0.44 dB at ss_cold, the worst). iq_conv prints the least follower current under the -18 dBm tone (0.10 mA at ss_cold) and the sink headroom (0.10 V there). At the negative peak of the tone at ss_cold the sink itself falls to 0.65 mA, 1.39 times the peak load current, as its headroom shrinks (iq_channel, ``make iq_cells``).
    * - E3
      - Changed in place, ``lo_limiter`` would lose the first-stage loop that lo_loop_margin measures and the skew that sets doubal's quad gate crossing, and ``if_buffer`` at another current would change doubal's headroom and noise. The duty servo is a new feedback loop, and a servo on a difference sets no common mode during the ramp.
      - serious

@@ -173,7 +173,7 @@ The 2 f_LO limiter is unskewed, and a servo on each output holds its own duty at
 
 Both loads of a channel conduct in the same two quarters, so they carry a common-mode ripple at 2 f_LO. Two MIM units of 0.77 pF from each load node to vdd cut it to 29 to 46 mV. A cap across the load nodes would not filter it and would count twice in the IF pole, so there is none: RL_iq and the caps to vdd put the pole at 42 MHz (ss_cold) to 65 MHz (ff_hot), which costs 0.1 to 0.3 dB at 10.7 MHz. The ripple and the pole come from the cell bench `iq_channel` (table below).
 
-The buffers are doubal's followers with their sinks set by a res_high_po reference of their own (0.89 mA at tt and 0.71 mA at ss_cold) rather than by the constant-gm current, which would fall to 0.35 mA at ss_cold and cut the falling follower off under the -18 dBm tone. The coupling time constant is 0.2 us.
+The buffers are doubal's followers with their sinks set by a res_high_po reference of their own (0.89 mA at tt and 0.71 mA at ss_cold) rather than by the constant-gm current, which would fall to 0.35 mA at ss_cold and cut the falling follower off under the -18 dBm tone. At ss_cold the mean sink current is 1.54 times the 0.46 mA peak load current, and at the negative peak of the tone, where its headroom is least, the sink still carries 0.65 mA. The coupling time constant is 0.2 us.
 
 With the LO absent the LO path rests with all four pulses low, no switch conducts and the loads rise to vdd. When the LO starts, the follower gates refill from vbuf, so the IF outputs need about a microsecond to reach their common mode (doc/failures/iq-start-state.md). The whole-circuit benches start with the pulses held high to skip that.
 
