@@ -373,13 +373,18 @@ def noise_file(label):
 def check_source(transfer, contributions, groups):
     """Each source resistor must give |H|^2 4kT0 100 ohm, or the 290 K setting did not take."""
     expected = np.abs(transfer) ** 2 * est.source_density() / 2
-    # A channel whose switches are all off has no path from the source, and both sides are round-off there
-    reached = expected > 1e-6 * np.max(expected)
+    # A channel whose switches are all off has no path from the source: there the ratio is round-off
+    # over round-off, so the source noise must only be as negligible as the transfer is
+    floor = 1e-6 * np.max(expected)
+    reached = expected > floor
     for name, group in groups.items():
         if group == "source" and name.endswith("_thermal"):
             worst = float(np.max(np.abs(contributions[name][reached] / expected[reached] - 1)))
             if worst > 0.02:
                 raise BenchError(f"source noise {name} is off |H|^2 4kT0 Rs/2 by {100 * worst:.1f} %")
+            stray = float(np.max(contributions[name][~reached], initial=0.0))
+            if stray > floor:
+                raise BenchError(f"source noise {name} reaches the IF at a phase where its transfer is nil")
 
 
 # Report

@@ -68,3 +68,7 @@ def test_source_check_skips_a_channel_that_is_off():
     wrong[0] *= 1.1
     with pytest.raises(BenchError, match="off"):
         nf.check_source(transfer, {"onoise_rrf_p_thermal": wrong}, groups)
+    stray = off.copy()
+    stray[3] = density[0]
+    with pytest.raises(BenchError, match="nil"):
+        nf.check_source(transfer, {"onoise_rrf_p_thermal": stray}, groups)

@@ -88,7 +88,7 @@ Two things differ from `doubal`.
 - A static phase that holds one pulse high puts the whole current of a Gm side into one load, twice the load's running mean, because each load conducts for two quarters of the period and its cap to vdd holds the mean in between. The first run at tt left that alone: the load nodes sat 0.5 V low, the Gm drains lost their margin and Gc read 8.80 dB against a transient gain of 9.77 dB. The frozen runs now hold each load node at its mean from the transient through a noiseless 1 H choke, which fixes its DC and leaves it free at 10.7 MHz. Gc then reads 10.13 dB at tt, near the 10 dB that the plan expects of a channel.
 - The LO path rests with all four pulses low at the operating point, so the transient starts with every pulse held high by `.ic` (doc/failures/iq-start-state.md). It settles for 0.2 us and takes the transient gain over two IF periods.
 
-Where a channel's switches are all off its transfer is zero, and the check of the source noise against |H|^2 4kT0 Rs/2 skips those phases, since both sides are round-off there.
+Where a channel's switches are all off its transfer is zero and the ratio in the check of the source noise against |H|^2 4kT0 Rs/2 is round-off over round-off. At those phases (expected density under a millionth of its largest) the check asks instead that the source noise be under that same floor.
 
 The phase grid was checked at tt on commit 7b5e7eb's circuits with four IF periods in the transient:
 
