@@ -114,7 +114,7 @@ The crossings that the locked corners leave out were last run with only the core
 
 ### doubal_iq
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 7b5e7eb with an empty HOME (8 cores), whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions, and the four new cells from their schematics with estimated wire loads. Every row is our own, since the specification names the variant as later work and locks none of its figures. The same run printed doubal's figures above unchanged to the last digit.
+Every figure below comes from the `.ci/run` on a clean clone of commit 7b5e7eb with an empty HOME (8 cores), whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions, and the four new cells from their schematics with estimated wire loads. Every row is our own, since the specification names the variant as later work and locks none of its figures. The same run printed doubal's figures above unchanged to the last digit, and the later run at a363c9e printed both products' figures unchanged again.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ On a clean clone of commit 7b5e7eb with 8 cores and an empty HOME, `.ci/run` pri
 | the six cells' configurations (bias 0.2, gm_pair 0.2, if_buffer 0.3, lo_limiter 0.4, quad 0.2, rf_input 0.3) | 1.6 | 0.8 | 10 |
 | the whole of `.ci/run` (build, unit tests, model testbench included) | 118.9 | 20.8 | 140 without the macro |
 
-The CPU minutes of one circuit vary by about 15 % from run to run on this machine. Earlier clean-clone runs read 69.1 (7336ed2), 75.4 (6ace772) and 74.4 (e89b45c) CPU minutes for doubal with the same figures, so doubal's line of 80 is full, and the power-down rows still to come will need a lever of their own. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
+The last run, on a clean clone of a363c9e (a stricter source check in the noise bench, documents and the Makefile's targets outside CI), printed every figure of both products unchanged, with 68.8 CPU minutes for doubal (10.9 minutes wall), 37.0 for doubal_iq (5.4), 1.4 for the six cells and 108.5 in all (18.3 minutes wall). The CPU minutes of one circuit vary by about 15 % from run to run on this machine. Earlier clean-clone runs read 69.1 (7336ed2), 75.4 (6ace772) and 74.4 (e89b45c) CPU minutes for doubal with the same figures, so doubal's line of 80 is full, and the power-down rows still to come will need a lever of their own. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
 
 Most of doubal's minutes go to transients of the whole mixer and of the LO path: lo_start with its 34 runs (the four corners and 30 mismatch samples), the model bench at four corners and again under the RE-short fault, conv with its two RF levels, offset with its 30 samples, and nf. Most of doubal_iq's go to nf_iq (about 3 minutes a corner, two noise analyses at each of 256 phases), iq_lo_start (about 100 s a corner from the supply ramp), the 34 runs of iq_lo_settled (about 14 s each) and iq_conv (about 60 s a corner, and again at every corner under the fault).
 
