@@ -7,12 +7,12 @@ vsup supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup supply vdd 1
 
 * device under test and its loads
-xbias vdd 0 vbn vbp vcm vbuf bias
+xbias vdd 0 0 vbn vbp vcm vbuf bias
 xin rf_p rf_n vcm gate_p gate_n 0 rf_input
 xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 * quad gates held on from the supply, so the Gm current reaches RL as it does between LO edges
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
-xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
+xbuf vdd 0 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
 xwells vdd if_p if_n if_buffer_wells
 
 * Probes of the tail and one bleeder: kit devices driven with the terminal voltages of the
@@ -50,7 +50,7 @@ let vbuf_op = 0
 let ibias_op = 0
 
 save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
-save i(vsup) v(supply) v(vbn) v(vcm) v(vbuf)
+save i(vsup) v(supply) v(vbn) v(vcm) v(vbuf) v(if_p) v(if_n)
 save @m.xprobe_tail.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbuf.xm4.msky130_fd_pr__nfet_01v8[id]
 save @m.xprobe_bleed.msky130_fd_pr__pfet_01v8[id]
 
@@ -136,6 +136,17 @@ let tail_ma = tail_wave[last] * 1e3
 let sink_ma = sink_wave[last] * 1e3
 let bleed_ma = abs(bleed_wave[last]) * 1e3
 let ibias_ua = ibias_op * 1e6
+
+* IF common mode within 20 mV of its value at the end; a drift of more than 2 mV
+* over the last 0.5 us means that it has not settled in the window, and no figure is printed
+let if_cm = (v(if_p) + v(if_n)) / 2
+let final = if_cm[last]
+meas tran if_cm_before find v(if_p) at=3.5u
+meas tran if_cm_before_n find v(if_n) at=3.5u
+let drift = abs((if_cm_before + if_cm_before_n) / 2 - final)
+let latest = vecmax(time * (abs(if_cm - final) gt 0.02))
+let if_cm_settle_us = 1e6 * vecmin(time + 1 * (time le latest))
+let if_cm_v = final
 echo "settle_us = $&settle_us"
 let reference_settle_us = reference_settled * 1e6
 let tail_settle_us = tail_settled * 1e6
@@ -157,5 +168,11 @@ echo "bias_ua = $&ibias_ua"
 echo "vbn_v = $&vbn_op"
 echo "vcm_v = $&vcm_op"
 echo "vbuf_v = $&vbuf_op"
+echo "if_cm_v = $&if_cm_v"
+if drift lt 2m
+  echo "if_cm_settle_us = $&if_cm_settle_us"
+else
+  echo "if_cm_settle: not settled within the window, drift $&drift V over its last 0.5 us"
+end
 .endc
 .end

@@ -28,7 +28,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xdut vdd 0 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 xwells vdd if_p if_n if_buffer_wells
 
 * IF load: 1 kohm in parallel with 2 pF, differential
@@ -45,6 +45,12 @@ save @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_4.msky130_fd_p
 
 * the follower coupling (Rb Cc = 0.5 us) settles from the operating point first
 tran 10p 1.5738u 1.2u
+
+* quad gate extremes from the simulator's own time points, ahead of linearize
+let gate_peak_p_v = vecmax(v(xdut.lo_gate_p))
+let gate_peak_n_v = vecmax(v(xdut.lo_gate_n))
+let gate_least_p_v = vecmin(v(xdut.lo_gate_p))
+let gate_least_n_v = vecmin(v(xdut.lo_gate_n))
 linearize
 let t_window = time - time[0]
 let omega_if = 2*pi*10.7e6
@@ -95,12 +101,42 @@ if headroom_n < sink_headroom_v
 end
 echo "sink_headroom_v = $&sink_headroom_v"
 
-* the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain is kept as a variable
+* the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain
+* and the gate extremes are kept as variables
 set gain_small = "$&gain_db"
+set peak_p = "$&gate_peak_p_v"
+set peak_n = "$&gate_peak_n_v"
+set least_p = "$&gate_least_p_v"
+set least_n = "$&gate_least_n_v"
 let half_large = rf_large/2
 alter @vrf_p[sin] = [ 0 $&half_large $&f_rf ]
 alter @vrf_n[sin] = [ 0 -$&half_large $&f_rf ]
 tran 10p 1.5738u 1.2u
+let gate_peak_p_v = vecmax(v(xdut.lo_gate_p))
+let gate_peak_n_v = vecmax(v(xdut.lo_gate_n))
+let gate_least_p_v = vecmin(v(xdut.lo_gate_p))
+let gate_least_n_v = vecmin(v(xdut.lo_gate_n))
+if $peak_p gt gate_peak_p_v
+  let gate_peak_p_v = $peak_p
+end
+if $peak_n gt gate_peak_n_v
+  let gate_peak_n_v = $peak_n
+end
+if $least_p lt gate_least_p_v
+  let gate_least_p_v = $least_p
+end
+if $least_n lt gate_least_n_v
+  let gate_least_n_v = $least_n
+end
+let gate_peak_v = gate_peak_p_v
+if gate_peak_n_v gt gate_peak_v
+  let gate_peak_v = gate_peak_n_v
+end
+echo "gate_peak_p_v = $&gate_peak_p_v"
+echo "gate_peak_n_v = $&gate_peak_n_v"
+echo "gate_least_p_v = $&gate_least_p_v"
+echo "gate_least_n_v = $&gate_least_n_v"
+echo "gate_peak_v = $&gate_peak_v"
 linearize
 let t_window = time - time[0]
 let omega_if = 2*pi*10.7e6

@@ -3,7 +3,7 @@
 
 vsup vdd 0 {vdd}
 
-xdut vdd 0 vbn vbuf in_p in_n out_p out_n if_buffer
+xdut vdd 0 0 vbn vbuf in_p in_n out_p out_n if_buffer
 xwells vdd out_p out_n if_buffer_wells
 
 * Load nodes: common mode 0.5 V under vdd behind the quad's 900 ohm loads, 1 V differential

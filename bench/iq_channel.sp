@@ -42,7 +42,7 @@ rp90 p90_src p90 30
 rp180 p180_src p180 30
 rp270 p270_src p270 30
 
-xbias vdd 0 vbn vbp vcm vbuf bias
+xbias vdd 0 0 vbn vbp vcm vbuf bias
 xrf rf_p rf_n vcm gate_p gate_n 0 rf_input
 xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 xquad vdd 0 gm_p gm_n p0 p90 p180 p270 ip in qp qn quad_iq

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""model: the real-number model's parameters from block runs at one corner, its IIP3 and its gain error."""
+"""model: the real-number model's parameters from block runs at one corner, its IIP3 and its gain error.
+
+With --fits-only the whole-mixer transient is left out: the LO takes its nominal duty and edge, which
+move the model's gain but not its input-referred intercept, and only the IIP3 figures are printed."""
 
 import math
 import os
@@ -37,6 +40,10 @@ WIDE_SPAN = 0.6
 WIDE_STEP = 10e-3
 LOAD_FIT_HIGHEST = 100e6
 
+# LO of the fits-only run, in place of the transient's figures (52 % and 50 to 74 ps at the corners)
+NOMINAL_DUTY = 0.52
+NOMINAL_EDGE = 60e-12
+
 SETTLE = 1.2e-6
 IF_PERIODS = 4
 STEP = 10e-12
@@ -53,7 +60,7 @@ cload if_p if_n 2p
 # The quad's sources take the Gm pair's drains through 0 V sense sources; the LO gates are held
 # with lo_gate_p at vdd, so the pair sees the quad and RL as in one half of the LO period.
 CORE = f"""\
-xbias vdd vss vbn vbp vcm vbuf bias
+xbias vdd vss vss vbn vbp vcm vbuf bias
 vsense_gm vdd vdd_gm dc 0
 xgm vdd_gm vss gate_p gate_n vbn vbp drain_p drain_n gm_pair
 vsense_p gm_p drain_p dc 0
@@ -61,7 +68,7 @@ vsense_n gm_n drain_n dc 0
 elo lo_gate_p vss vdd vss 1
 vlo lo_gate_n vss dc 0
 xquad vdd vss gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
-xbuf vdd vss vbn vbuf mix_p mix_n if_p if_n if_buffer
+xbuf vdd vss vss vbn vbuf mix_p mix_n if_p if_n if_buffer
 {WELLS_INSTANCE}
 """
 
@@ -190,7 +197,7 @@ vrf_n rf_src_n 0 dc 0 sin(0 {-emf / 2:.8g} {F_RF:.8g})
 rrf_p rf_src_p rf_p 100
 rrf_n rf_src_n rf_n 100
 {lo_source()}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xdut vdd 0 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 {WELLS_INSTANCE}
 {FIXTURE_LOAD}
 .control
@@ -319,7 +326,7 @@ def run_model(folder, parameters):
 
 # Report
 
-def report(folder, log):
+def report(folder, log, fits_only=False):
     start = time.monotonic()
 
     def note(text):
@@ -356,9 +363,13 @@ def report(folder, log):
     note(f"load {resistance:.2f} ohm a side, pole {pole / 1e6:.1f} MHz; buffer {abs(buffer):.4f} at "
          f"{math.degrees(np.angle(buffer)):.2f} deg")
 
-    starting(f"the whole-mixer transient ({1e6 * (SETTLE + IF_PERIODS / F_IF):.2f} us at {1e12 * STEP:.0f} ps)")
-    gain_tran_db, duty, edge = run_transient(folder, sources)
-    note(f"transistor gain {gain_tran_db:.3f} dB; quad steering duty {duty:.4f}, edge {1e12 * edge:.1f} ps")
+    if fits_only:
+        gain_tran_db, duty, edge = None, NOMINAL_DUTY, NOMINAL_EDGE
+        note(f"no transient: nominal LO duty {duty:.4f}, edge {1e12 * edge:.1f} ps")
+    else:
+        starting(f"the whole-mixer transient ({1e6 * (SETTLE + IF_PERIODS / F_IF):.2f} us at {1e12 * STEP:.0f} ps)")
+        gain_tran_db, duty, edge = run_transient(folder, sources)
+        note(f"transistor gain {gain_tran_db:.3f} dB; quad steering duty {duty:.4f}, edge {1e12 * edge:.1f} ps")
 
     parameters = {
         "IN_GAIN": gate_gain, "IN_PHASE_DEG": math.degrees(np.angle(gate)),
@@ -371,6 +382,13 @@ def report(folder, log):
     model = run_model(folder, parameters)
     note(f"model gain {model['gain_db']:.3f} dB, IIP3 {model['iip3_dbm']:.3f} dBm")
 
+    if fits_only:
+        return [
+            ("iip3_dbm", model["iip3_dbm"]),
+            ("iip3_fit_dbm", fit.iip3_dbm(gm_fit, gate_gain, TWO_TONE_DBM)),
+            ("gm_over_id", gm_device / op["id"]),
+            ("fit_residual_pct", 100 * gm_fit.residual),
+        ]
     return [
         ("iip3_dbm", model["iip3_dbm"]),
         ("gain_error_db", abs(model["gain_db"] - gain_tran_db)),
@@ -387,9 +405,12 @@ def report(folder, log):
 
 
 def main():
+    fits_only = sys.argv[1:] == ["--fits-only"]
+    if sys.argv[1:] and not fits_only:
+        raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the one option is --fits-only")
     folder, _ = environment()
     with open(folder / "model_bench.log", "w") as log:
-        lines = report(folder, log)
+        lines = report(folder, log, fits_only)
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 

@@ -29,6 +29,8 @@ STEP = 10e-12
 SOURCE_TEMP_C = est.T0 - 273.15
 
 FRONT_CELLS = ("bias", "rf_input", "gm_pair")
+# Power-down input, held low in every run of this bench
+LOW_PORTS = ("pd",)
 SOURCE_RESISTORS = ("rrf_p", "rrf_n")
 
 
@@ -103,7 +105,8 @@ def read_top(product=DOUBAL):
         elif words[0] == ".ends" and inside:
             break
         elif inside and words[0].startswith("x"):
-            instances.append((words[0], words[1:-1], words[-1]))
+            nodes = ["vss" if node in LOW_PORTS else node for node in words[1:-1]]
+            instances.append((words[0], nodes, words[-1]))
         elif inside:
             raise BenchError(f"{path}: the top level holds a line that this bench cannot split: {line}")
     if ports is None or not instances:
@@ -155,7 +158,7 @@ def transient(folder, temp, product=DOUBAL):
     wells = "\n".join(line for _, line in product.wells)
     outputs = [net for _, net_p, net_n in product.outputs for net in (net_p, net_n)]
     probes = " ".join(outputs + [f"xdut.{net}" for net in product.gates + ("gm_p", "gm_n") + product.held])
-    instance_nodes = " ".join("0" if port == "vss" else port for port in ports)
+    instance_nodes = " ".join("0" if port in ("vss",) + LOW_PORTS else port for port in ports)
     body = f"""\
 .include "{product.top.resolve()}"
 {includes}
@@ -288,7 +291,7 @@ def phase_grid():
 def frozen_phases(folder, temp, ports, instances, gates, product=DOUBAL, held_levels=None):
     count = len(gates[0])
     kept = [entry for entry in instances if entry[2] not in product.lo_cells]
-    frozen_ports = [port for port in ports if port not in product.lo_ports] + list(product.gates) + list(product.held)
+    frozen_ports = [port for port in ports if port not in product.lo_ports + LOW_PORTS] + list(product.gates) + list(product.held)
     names = [net.removeprefix("lo_gate_") for net in product.gates]
     # Element by element: ngspice cuts a long compose line short without an error.
     vectors = "\n".join(f"let gate_{name}_values = vector({count})" for name in names)

@@ -30,7 +30,7 @@ vlo_n lo_src_n 0 dc 0 sin(0 {-lo_emf/2} {f_lo})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n doubal
+xdut vdd 0 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 xwells vdd if_p if_n if_buffer_wells
 
 rload if_p if_n 1k

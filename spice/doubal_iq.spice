@@ -1,7 +1,8 @@
 * Doubal I/Q top level: one Gm pair into eight switches driven by four 25 % LO pulses
 
 .subckt doubal_iq vdd vss rf_p rf_n lo2_p lo2_n ifi_p ifi_n ifq_p ifq_n
-xbias vdd vss vbn vbp vcm vbuf bias
+* bias is shared with doubal; the variant has no power-down of its own yet, so pd stays low
+xbias vdd vss vss vbn vbp vcm vbuf bias
 xrf rf_p rf_n vcm gate_p gate_n vss rf_input
 xgm vdd vss gate_p gate_n vbn vbp gm_p gm_n gm_pair
 xlo vdd vss lo2_p lo2_n ck_p ck_n lo_limiter_2x

@@ -90,3 +90,76 @@ C {lab_pin.sym} 420 330 0 1 {name=l_M4_s lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l_M4_b lab=vss}
 T {equal to M3} 440 240 0 0 0.2 0.2 {}
 T {The p-well to deep n-well junctions of M1 and M2 are not drawn here, because Magic extracts none and LVS could not match them. They stand in spice/if_buffer_wells.spice, which every bench that holds the followers includes.} -520 40 0 0 0.2 0.2 {}
+C {ipin.sym} -500 -440 0 0 {name=p9 lab=pd}
+T {Wake hold: the follower gates are tied to vbuf while pd is high and until the timer has run down after pd falls} 800 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MSW1P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -730 0 1 {name=l_MSW1P_t lab=vbuf}
+C {lab_pin.sym} 880 -700 0 0 {name=l_MSW1P_g lab=hold_b}
+C {lab_pin.sym} 920 -670 0 1 {name=l_MSW1P_bt lab=gate_p}
+C {lab_pin.sym} 920 -700 0 1 {name=l_MSW1P_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=MSW1N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -590 0 1 {name=l_MSW1N_t lab=gate_p}
+C {lab_pin.sym} 880 -560 0 0 {name=l_MSW1N_g lab=hold}
+C {lab_pin.sym} 920 -530 0 1 {name=l_MSW1N_bt lab=vbuf}
+C {lab_pin.sym} 920 -560 0 1 {name=l_MSW1N_b lab=vss}
+T {Transmission gate across R1 and R2. The nfet carries the gate up from its power-down level, the pfet the last 0.5 V, where its body effect leaves it 0.2 V of overdrive at ss_cold: under 10 kohm, 50 ns against 5 pF} 940 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=MSW2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -730 0 1 {name=l_MSW2P_t lab=vbuf}
+C {lab_pin.sym} 1480 -700 0 0 {name=l_MSW2P_g lab=hold_b}
+C {lab_pin.sym} 1520 -670 0 1 {name=l_MSW2P_bt lab=gate_n}
+C {lab_pin.sym} 1520 -700 0 1 {name=l_MSW2P_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -560 0 0 {name=MSW2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -590 0 1 {name=l_MSW2N_t lab=gate_n}
+C {lab_pin.sym} 1480 -560 0 0 {name=l_MSW2N_g lab=hold}
+C {lab_pin.sym} 1520 -530 0 1 {name=l_MSW2N_bt lab=vbuf}
+C {lab_pin.sym} 1520 -560 0 1 {name=l_MSW2N_b lab=vss}
+T {equal to MSW1P and MSW1N} 1540 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l_MPI_t lab=vdd}
+C {lab_pin.sym} 880 -200 0 0 {name=l_MPI_g lab=pd}
+C {lab_pin.sym} 920 -170 0 1 {name=l_MPI_bt lab=pd_b}
+C {lab_pin.sym} 920 -200 0 1 {name=l_MPI_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l_MNI_t lab=pd_b}
+C {lab_pin.sym} 880 -100 0 0 {name=l_MNI_g lab=pd}
+C {lab_pin.sym} 920 -70 0 1 {name=l_MNI_bt lab=vss}
+C {lab_pin.sym} 920 -100 0 1 {name=l_MNI_b lab=vss}
+T {pd inverter} 940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MTP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l_MTP_t lab=vdd}
+C {lab_pin.sym} 1280 -200 0 0 {name=l_MTP_g lab=pd_b}
+C {lab_pin.sym} 1320 -170 0 1 {name=l_MTP_bt lab=timer}
+C {lab_pin.sym} 1320 -200 0 1 {name=l_MTP_b lab=vdd}
+T {Sets the timer to vdd while pd is high, in a few ns} 1340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MTN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 1 {name=l_MTN_t lab=timer}
+C {lab_pin.sym} 1280 100 0 0 {name=l_MTN_g lab=vbn}
+C {lab_pin.sym} 1320 130 0 1 {name=l_MTN_bt lab=vss}
+C {lab_pin.sym} 1320 100 0 1 {name=l_MTN_b lab=vss}
+T {Runs the timer down once vbn is up, a twelfth of the 5 um reference unit: the hold ends about 1 us after pd falls, once the Gm gates and the load nodes have settled} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CT model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -130 0 0 {name=l_CT_p lab=timer}
+C {lab_pin.sym} 1600 -70 0 0 {name=l_CT_m lab=vdd}
+T {1 pF to vdd, so the timer also rises with a supply ramp and holds the gates through start-up} 1640 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=MHP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -230 0 1 {name=l_MHP_t lab=vdd}
+C {lab_pin.sym} 1880 -200 0 0 {name=l_MHP_g lab=timer}
+C {lab_pin.sym} 1920 -170 0 1 {name=l_MHP_bt lab=hold_b}
+C {lab_pin.sym} 1920 -200 0 1 {name=l_MHP_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MHN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -130 0 1 {name=l_MHN_t lab=hold_b}
+C {lab_pin.sym} 1880 -100 0 0 {name=l_MHN_g lab=timer}
+C {lab_pin.sym} 1920 -70 0 1 {name=l_MHN_bt lab=vss}
+C {lab_pin.sym} 1920 -100 0 1 {name=l_MHN_b lab=vss}
+T {L 1 keeps the crowbar current small while the timer ramps through the trip point} 1940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=l_MKP_t lab=vdd}
+C {lab_pin.sym} 2280 -200 0 0 {name=l_MKP_g lab=hold_b}
+C {lab_pin.sym} 2320 -170 0 1 {name=l_MKP_bt lab=hold}
+C {lab_pin.sym} 2320 -200 0 1 {name=l_MKP_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MKN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 1 {name=l_MKN_t lab=hold}
+C {lab_pin.sym} 2280 -100 0 0 {name=l_MKN_g lab=hold_b}
+C {lab_pin.sym} 2320 -70 0 1 {name=l_MKN_bt lab=vss}
+C {lab_pin.sym} 2320 -100 0 1 {name=l_MKN_b lab=vss}
+T {hold for the nfet switches} 2340 -260 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ T {vdd} -75 -65 0 0 0.15 0.15 {}
 L 4 -100 -20 -80 -20 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=inout}
 T {vss} -75 -25 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
+T {pd} -75 -5 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbn dir=in}
 T {vbn} -75 15 0 0 0.15 0.15 {}
