@@ -2,7 +2,7 @@
 
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
-xdut vdd 0 vbn vbp vcm vbuf bias
+xdut vdd 0 0 vbn vbp vcm vbuf bias
 
 * Gm tail on vbn, drain where the pair's sources sit
 vtail tail 0 dc 0.4

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -340 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -310 0 0 {name=p7 lab=pd}
 C {opin.sym} -600 -280 0 0 {name=p3 lab=vbn}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=vbp}
 C {opin.sym} -600 -220 0 0 {name=p4 lab=vcm}
@@ -171,9 +172,9 @@ C {lab_pin.sym} 620 -370 0 1 {name=l38 lab=vcm}
 C {lab_pin.sym} 620 -400 0 1 {name=l39 lab=vdd}
 T {100 uA into the Gm replica, sized to charge the gate caps in time} 660 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP5
-W=20
+W=160
 L=0.5
-nf=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +189,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l41 lab=core_p}
 C {lab_pin.sym} 820 -370 0 1 {name=l42 lab=vbuf}
 C {lab_pin.sym} 820 -400 0 1 {name=l43 lab=vdd}
-T {12.5 uA into the follower replica} 860 -450 0 0 0.2 0.2 {}
+T {100 uA into the follower replica, as MP4, to refill the follower gates (2 x 5 pF) in a few hundred ns at wake} 860 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MREF
 W=5
 L=0.5
@@ -248,9 +249,9 @@ C {lab_pin.sym} 1220 530 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1200 500 0 0 {name=l57 lab=vss}
 T {stands for 0.25 V of tail Vds, scales with the tail Vdsat} 1260 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MRB
-W=3.75
+W=30
 L=0.5
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,7 +266,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l58 lab=vbuf}
 C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=vbuf}
 C {lab_pin.sym} 1620 30 0 1 {name=l60 lab=follower_source}
 C {lab_pin.sym} 1620 0 0 1 {name=l61 lab=follower_source}
-T {follower over 80 (eighth of a finger), body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
+T {follower over 10 (one finger), eight of the former units at the same density, body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MSP
 W=0.42
 L=10
@@ -281,10 +282,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 -430 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1980 -400 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1980 -400 0 0 {name=l66 lab=pd}
 C {lab_pin.sym} 2020 -370 0 1 {name=l67 lab=startup}
 C {lab_pin.sym} 2020 -400 0 1 {name=l68 lab=vdd}
-T {weak pull-up, about 1 uA} 2060 -450 0 0 0.2 0.2 {}
+T {weak pull-up, about 1 uA, off while pd is high} 2060 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MSN
 W=1
 L=0.5
@@ -320,7 +321,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2420 -30 0 1 {name=l73 lab=core_p}
 C {lab_pin.sym} 2380 0 0 0 {name=l74 lab=startup}
-C {lab_pin.sym} 2420 30 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 2420 30 0 1 {name=l75 lab=kick}
 C {lab_pin.sym} 2420 0 0 1 {name=l76 lab=vss}
 T {start-up, pulls core_p low from the zero state, off when running} 2460 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNB L=0.5 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -336,8 +337,8 @@ C {lab_pin.sym} 2820 -370 0 1 {name=l_MPD_s lab=vbp}
 C {lab_pin.sym} 2820 -400 0 1 {name=l_MPD_b lab=vdd}
 T {one bleeder finger, diode of the 16 x bleeder mirror} 2860 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 300 0 0 {name=RBUF1
-W=1
-L=9.85
+W=2.85
+L=8.95
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -345,8 +346,8 @@ C {lab_pin.sym} 1620 270 0 1 {name=l_RBUF1_p lab=follower_source}
 C {lab_pin.sym} 1620 330 0 1 {name=l_RBUF1_m lab=rbuf1}
 C {lab_pin.sym} 1600 300 0 0 {name=l_RBUF1_b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1780 300 0 0 {name=RBUF2
-W=1
-L=9.85
+W=2.85
+L=8.95
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -354,8 +355,8 @@ C {lab_pin.sym} 1780 270 0 1 {name=l_RBUF2_p lab=rbuf1}
 C {lab_pin.sym} 1780 330 0 1 {name=l_RBUF2_m lab=rbuf2}
 C {lab_pin.sym} 1760 300 0 0 {name=l_RBUF2_b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1940 300 0 0 {name=RBUF3
-W=1
-L=9.85
+W=2.85
+L=8.95
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -363,8 +364,8 @@ C {lab_pin.sym} 1940 270 0 1 {name=l_RBUF3_p lab=rbuf2}
 C {lab_pin.sym} 1940 330 0 1 {name=l_RBUF3_m lab=rbuf3}
 C {lab_pin.sym} 1920 300 0 0 {name=l_RBUF3_b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=RBUF4
-W=1
-L=9.85
+W=2.85
+L=8.95
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -372,87 +373,130 @@ C {lab_pin.sym} 2100 270 0 1 {name=l_RBUF4_p lab=rbuf3}
 C {lab_pin.sym} 2100 330 0 1 {name=l_RBUF4_m lab=rbuf4}
 C {lab_pin.sym} 2080 300 0 0 {name=l_RBUF4_b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2260 300 0 0 {name=RBUF5
-W=1
-L=9.85
+W=2.85
+L=8.95
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2260 270 0 1 {name=l_RBUF5_p lab=rbuf4}
-C {lab_pin.sym} 2260 330 0 1 {name=l_RBUF5_m lab=rbuf5}
+C {lab_pin.sym} 2260 330 0 1 {name=l_RBUF5_m lab=vss}
 C {lab_pin.sym} 2240 300 0 0 {name=l_RBUF5_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2420 300 0 0 {name=RBUF6
-W=1
-L=9.85
-model=res_high_po
+T {RBUF over 8 for eight times the current, so the follower source stays near 0.55 V at tt; W 2.85 in five units, L trimmed for vbuf as before} 1660 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MSS
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2420 270 0 1 {name=l_RBUF6_p lab=rbuf5}
-C {lab_pin.sym} 2420 330 0 1 {name=l_RBUF6_m lab=rbuf6}
-C {lab_pin.sym} 2400 300 0 0 {name=l_RBUF6_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2580 300 0 0 {name=RBUF7
+}
+C {lab_pin.sym} 2420 370 0 1 {name=l_MSS_d lab=kick}
+C {lab_pin.sym} 2380 400 0 0 {name=l_MSS_g lab=pd_b}
+C {lab_pin.sym} 2420 430 0 1 {name=l_MSS_s lab=vss}
+C {lab_pin.sym} 2420 400 0 1 {name=l_MSS_b lab=vss}
+T {kick switch, twice MST so the kick keeps its strength; open while pd is high} 2460 350 0 0 0.2 0.2 {}
+T {Power-down: pd high pulls core_n and vbn to vss and core_p to vdd, so every mirror and the bleeder reference stop} 3200 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MPI
 W=1
-L=9.85
-model=res_high_po
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2580 270 0 1 {name=l_RBUF7_p lab=rbuf6}
-C {lab_pin.sym} 2580 330 0 1 {name=l_RBUF7_m lab=rbuf7}
-C {lab_pin.sym} 2560 300 0 0 {name=l_RBUF7_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2740 300 0 0 {name=RBUF8
+}
+C {lab_pin.sym} 3220 -430 0 1 {name=l_MPI_s lab=vdd}
+C {lab_pin.sym} 3180 -400 0 0 {name=l_MPI_g lab=pd}
+C {lab_pin.sym} 3220 -370 0 1 {name=l_MPI_d lab=pd_b}
+C {lab_pin.sym} 3220 -400 0 1 {name=l_MPI_b lab=vdd}
+T {inverter for pd_b, drives two small gates only} 3260 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MNI
 W=1
-L=9.85
-model=res_high_po
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2740 270 0 1 {name=l_RBUF8_p lab=rbuf7}
-C {lab_pin.sym} 2740 330 0 1 {name=l_RBUF8_m lab=rbuf8}
-C {lab_pin.sym} 2720 300 0 0 {name=l_RBUF8_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2900 300 0 0 {name=RBUF9
+}
+C {lab_pin.sym} 3220 -30 0 1 {name=l_MNI_d lab=pd_b}
+C {lab_pin.sym} 3180 0 0 0 {name=l_MNI_g lab=pd}
+C {lab_pin.sym} 3220 30 0 1 {name=l_MNI_s lab=vss}
+C {lab_pin.sym} 3220 0 0 1 {name=l_MNI_b lab=vss}
+T {inverter for pd_b} 3260 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MDP
 W=1
-L=9.85
-model=res_high_po
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2900 270 0 1 {name=l_RBUF9_p lab=rbuf8}
-C {lab_pin.sym} 2900 330 0 1 {name=l_RBUF9_m lab=rbuf9}
-C {lab_pin.sym} 2880 300 0 0 {name=l_RBUF9_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3060 300 0 0 {name=RBUF10
+}
+C {lab_pin.sym} 3620 -430 0 1 {name=l_MDP_s lab=vdd}
+C {lab_pin.sym} 3580 -400 0 0 {name=l_MDP_g lab=pd_b}
+C {lab_pin.sym} 3620 -370 0 1 {name=l_MDP_d lab=core_p}
+C {lab_pin.sym} 3620 -400 0 1 {name=l_MDP_b lab=vdd}
+T {holds core_p at vdd once the core has stopped, so only leakage to carry} 3660 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MDN
 W=1
-L=9.85
-model=res_high_po
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3060 270 0 1 {name=l_RBUF10_p lab=rbuf9}
-C {lab_pin.sym} 3060 330 0 1 {name=l_RBUF10_m lab=rbuf10}
-C {lab_pin.sym} 3040 300 0 0 {name=l_RBUF10_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3220 300 0 0 {name=RBUF11
-W=1
-L=9.85
-model=res_high_po
+}
+C {lab_pin.sym} 3620 -30 0 1 {name=l_MDN_d lab=core_n}
+C {lab_pin.sym} 3580 0 0 0 {name=l_MDN_g lab=pd}
+C {lab_pin.sym} 3620 30 0 1 {name=l_MDN_s lab=vss}
+C {lab_pin.sym} 3620 0 0 1 {name=l_MDN_b lab=vss}
+T {holds core_n at vss; turns the core off against the 25 uA of MP1, off-state leakage far under 0.1 % of it at L 0.5} 3660 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MDV
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3220 270 0 1 {name=l_RBUF11_p lab=rbuf10}
-C {lab_pin.sym} 3220 330 0 1 {name=l_RBUF11_m lab=rbuf11}
-C {lab_pin.sym} 3200 300 0 0 {name=l_RBUF11_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3380 300 0 0 {name=RBUF12
-W=1
-L=9.85
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3380 270 0 1 {name=l_RBUF12_p lab=rbuf11}
-C {lab_pin.sym} 3380 330 0 1 {name=l_RBUF12_m lab=rbuf12}
-C {lab_pin.sym} 3360 300 0 0 {name=l_RBUF12_b lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3540 300 0 0 {name=RBUF13
-W=1
-L=9.85
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3540 270 0 1 {name=l_RBUF13_p lab=rbuf12}
-C {lab_pin.sym} 3540 330 0 1 {name=l_RBUF13_m lab=vss}
-C {lab_pin.sym} 3520 300 0 0 {name=l_RBUF13_b lab=vss}
-T {puts the follower source near 0.55 V at tt, scales with the sink Vdsat; 142 um drawn as 13 units, L trimmed for the 12 extra heads} 1660 250 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 4020 -30 0 1 {name=l_MDV_d lab=vbn}
+C {lab_pin.sym} 3980 0 0 0 {name=l_MDV_g lab=pd}
+C {lab_pin.sym} 4020 30 0 1 {name=l_MDV_s lab=vss}
+C {lab_pin.sym} 4020 0 0 1 {name=l_MDV_b lab=vss}
+T {empties vbn (tail and sink gates, some pF) in tens of ns} 4060 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3100 -400 0 0 {name=RREP1
 W=1
 L=9.65
