@@ -39,7 +39,7 @@ cif if_p if_n 2p
 
 * Power-down state for the operating point: the pulls set core_n, core_p and vbn,
 * and the rails that nothing drives start where a long power-down leaves them
-.nodeset v(vbp)={vdd} v(xbias.startup)=0 v(vcm)=0 v(vbuf)=0
+.nodeset v(vbp)={vdd} v(vcm)=0 v(vbuf)=0
 
 .csparam t_wake=1u
 .csparam t_p20=3.52u
@@ -146,8 +146,12 @@ echo "pulse200n_us = $&pulse200n_us"
 echo "pulse2u_us = $&pulse2u_us"
 echo "iref_end_ua = $&iref_end_ua"
 
-* peaks of the bias rails over the run
+* peaks over the run, against the 1.95 V of the device models
 let vbp_peak_v = vecmax(v(vbp))
+let vbuf_peak_v = vecmax(v(vbuf))
+let startup_peak_v = vecmax(v(xbias.startup))
 echo "vbp_peak_v = $&vbp_peak_v"
+echo "vbuf_peak_v = $&vbuf_peak_v"
+echo "startup_peak_v = $&startup_peak_v"
 .endc
 .end

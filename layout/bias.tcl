@@ -208,7 +208,7 @@ foreach y [list [expr {$rb_y + $rb_head}] [expr {$rb_y - $rb_head}]] {
 
 # NMOS row on a tap bar: start-up, core pair 2 1 2, references, replica,
 # power-down switches
-tap psd 0 [expr {$bar_y - 0.3}] 43.0 [expr {$bar_y + 0.3}]
+tap psd 0 [expr {$bar_y - 0.3}] 45.5 [expr {$bar_y + 0.3}]
 proc nmos {cell x w l nf gate nets} {
     global nmos_base bar_y
     mos $cell $x [expr {$nmos_base + 0.5 + $w / 2.0}] $w $l $nf 0.16 $gate $nets B $bar_y
@@ -225,9 +225,10 @@ nmos bias_switch_n 33.0 2 0.5 1 pd_b {vss kick}
 nmos bias_start_n 35.5 1 0.5 1 pd {vss pd_b}
 nmos bias_start_n 38.0 1 0.5 1 pd {vss core_n}
 nmos bias_switch_n 40.5 2 0.5 1 pd {vss vbn}
+nmos bias_start_n 43.0 1 0.5 1 pd {vss startup}
 
 # MRB in its own deep n-well, body on its source
-set mrb_x 53.0
+set mrb_x 54.5
 set mrb_y [expr {$nmos_base + 4.5}]
 set mrb_nets {}
 for {set i 0} {$i < 4} {incr i} {lappend mrb_nets follower_source vbuf}

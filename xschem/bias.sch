@@ -266,7 +266,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l58 lab=vbuf}
 C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=vbuf}
 C {lab_pin.sym} 1620 30 0 1 {name=l60 lab=follower_source}
 C {lab_pin.sym} 1620 0 0 1 {name=l61 lab=follower_source}
-T {follower over 10 (one finger), eight of the former units at the same density, body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
+T {follower over 10, eight fingers at the follower's current density, body on source as in deep n-well} 1660 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MSP
 W=0.42
 L=10
@@ -381,7 +381,7 @@ mult=1}
 C {lab_pin.sym} 2260 270 0 1 {name=l_RBUF5_p lab=rbuf4}
 C {lab_pin.sym} 2260 330 0 1 {name=l_RBUF5_m lab=vss}
 C {lab_pin.sym} 2240 300 0 0 {name=l_RBUF5_b lab=vss}
-T {RBUF over 8 for eight times the current, so the follower source stays near 0.55 V at tt; W 2.85 in five units, L trimmed for vbuf as before} 1660 250 0 0 0.2 0.2 {}
+T {puts the follower source near 0.55 V at tt with 100 uA, scales with the sink Vdsat; five W 2.85 units, L trimmed for vbuf} 1660 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MSS
 W=2
 L=0.5
@@ -458,7 +458,7 @@ C {lab_pin.sym} 3620 -430 0 1 {name=l_MDP_s lab=vdd}
 C {lab_pin.sym} 3580 -400 0 0 {name=l_MDP_g lab=pd_b}
 C {lab_pin.sym} 3620 -370 0 1 {name=l_MDP_d lab=core_p}
 C {lab_pin.sym} 3620 -400 0 1 {name=l_MDP_b lab=vdd}
-T {holds core_p at vdd once the core has stopped, so only leakage to carry} 3660 -450 0 0 0.2 0.2 {}
+T {pulls core_p to vdd; the core stops with core_n, so W 1 carries only leakage} 3660 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MDN
 W=1
 L=0.5
@@ -496,7 +496,26 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l_MDV_d lab=vbn}
 C {lab_pin.sym} 3980 0 0 0 {name=l_MDV_g lab=pd}
 C {lab_pin.sym} 4020 30 0 1 {name=l_MDV_s lab=vss}
 C {lab_pin.sym} 4020 0 0 1 {name=l_MDV_b lab=vss}
-T {empties vbn (tail and sink gates, some pF) in tens of ns} 4060 -50 0 0 0.2 0.2 {}
+T {empties the tail and sink gates on vbn within about 10 ns} 4060 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MSD
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 370 0 1 {name=l_MSD_d lab=startup}
+C {lab_pin.sym} 3980 400 0 0 {name=l_MSD_g lab=pd}
+C {lab_pin.sym} 4020 430 0 1 {name=l_MSD_s lab=vss}
+C {lab_pin.sym} 4020 400 0 1 {name=l_MSD_b lab=vss}
+T {holds the start-up node at vss while pd is high; without it the channel charge of MSP's long gate lifts the node a diode above vdd when pd rises} 4060 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3100 -400 0 0 {name=RREP1
 W=1
 L=9.65
