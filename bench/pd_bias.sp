@@ -19,7 +19,7 @@ xin rf_p rf_n vcm gate_p gate_n 0 rf_input
 xgm vdd 0 gate_p gate_n vbn vbp gm_p gm_n gm_pair
 * quad gates held on from the supply, no LO
 xquad vdd 0 gm_p gm_n vdd vdd mix_p mix_n quad
-xbuf vdd 0 vbn vbuf mix_p mix_n if_p if_n if_buffer
+xbuf vdd 0 pd vbn vbuf mix_p mix_n if_p if_n if_buffer
 xwells vdd if_p if_n if_buffer_wells
 
 * Probes of the tail and one bleeder, as in bias_start: kit devices driven with the
