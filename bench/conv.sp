@@ -35,6 +35,14 @@ xwells vdd if_p if_n if_buffer_wells
 rload if_p if_n 1k
 cload if_p if_n 2p
 
+* Both quad gates high at the operating point, so that each load already carries half of
+* each Gm side as it does on average once the LO runs; the follower coupling caps (Rb Cc
+* = 0.5 us) then start at their running charge, and 0.2 us settles the rest
+.ic v(xdut.lo_gate_p)={vdd} v(xdut.lo_gate_n)={vdd}
+.param t_settle = 0.2u
+.csparam t_settle = {t_settle}
+.csparam t_stop = {t_settle + 4/10.7e6}
+
 .control
 set num_threads=1
 save vdd if_p if_n i(vsupply) xdut.lo_gate_p xdut.lo_gate_n xdut.gm_p xdut.gm_n xdut.xgm.src_p xdut.xgm.src_n
@@ -43,8 +51,7 @@ save @m.xprobe_gm_n.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xm3.msky130_fd_
 save @m.xprobe_quad_1.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_2.msky130_fd_pr__nfet_01v8[id]
 save @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_4.msky130_fd_pr__nfet_01v8[id]
 
-* the follower coupling (Rb Cc = 0.5 us) settles from the operating point first
-tran 10p 1.5738u 1.2u
+tran 10p $&t_stop $&t_settle
 
 * quad gate extremes from the simulator's own time points, ahead of linearize
 let gate_peak_p_v = vecmax(v(xdut.lo_gate_p))
@@ -111,7 +118,7 @@ set least_n = "$&gate_least_n_v"
 let half_large = rf_large/2
 alter @vrf_p[sin] = [ 0 $&half_large $&f_rf ]
 alter @vrf_n[sin] = [ 0 -$&half_large $&f_rf ]
-tran 10p 1.5738u 1.2u
+tran 10p $&t_stop $&t_settle
 let gate_peak_p_v = vecmax(v(xdut.lo_gate_p))
 let gate_peak_n_v = vecmax(v(xdut.lo_gate_n))
 let gate_least_p_v = vecmin(v(xdut.lo_gate_p))
