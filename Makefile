@@ -16,7 +16,7 @@ DRAWN := quad gm_pair bias rf_input if_buffer lo_limiter
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,build/layout/%.spice,$(DRAWN))
 
-.PHONY: all netlist layout picture test model bench signoff pending check crossings extraction_check lo_range iq_cells two_tone nf_grid noise_bands plots clean
+.PHONY: all netlist layout macro macro_picture picture test model bench signoff pending check crossings extraction_check lo_range iq_cells two_tone nf_grid noise_bands plots clean
 
 all: netlist layout
 
@@ -51,6 +51,30 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers
 	@test -s build/layout/extract_$*/$*_fingers.spice || { echo "magic extracted no $*"; tail -20 build/layout/extract_$*/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/extract_$*/$*_fingers.spice build/$*.spice $* $@
 
+# The macro: the six drawn cells placed and wired by layout/doubal.tcl, which also writes the LEF.
+# The pattern rule draws it once the cells are built; its extraction is merged against the top
+# level flattened through the six leaf netlists.
+MACRO_LEAVES := $(patsubst %,build/%.spice,$(DRAWN))
+
+macro: build/layout/doubal.gds build/layout/doubal.lef build/layout/doubal.spice
+
+build/layout/doubal.gds: $(LAYOUTS)
+
+build/layout/doubal.lef: build/layout/doubal.gds
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/doubal.magic.log; exit 1; }
+	@grep -q "^MACRO doubal" $@ || { echo "no MACRO doubal in $@"; exit 1; }
+
+build/layout/doubal.spice: build/layout/doubal.gds layout/extract.tcl layout/merge_fingers.py spice/doubal.spice $(MACRO_LEAVES)
+	@rm -rf $@ build/layout/extract_doubal
+	@mkdir -p build/layout/extract_doubal
+	cd build/layout/extract_doubal && CELL=doubal magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >extract.log 2>&1 || true
+	@! grep -n "^Error" build/layout/extract_doubal/extract.log || { echo "layout/extract.tcl stopped on an error in doubal"; exit 1; }
+	@test -s build/layout/extract_doubal/doubal_fingers.spice || { echo "magic extracted no doubal"; tail -20 build/layout/extract_doubal/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_doubal/doubal_fingers.spice spice/doubal.spice doubal $@ $(MACRO_LEAVES)
+
+macro_picture: macro
+	$(PYTHON_EXE) layout/picture.py --macro build/layout/doubal.gds doc/macro_layout.png
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUTS) doc/cells_layout.png
 
@@ -67,7 +91,7 @@ bench: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Each configuration's run is timed, with the CPU of every process under it (user and system)
-signoff: netlist layout
+signoff: netlist layout macro
 	@mkdir -p build/cpu
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

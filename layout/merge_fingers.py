@@ -1,6 +1,8 @@
 """Merge the fingers of a flat Magic extraction back into the schematic's devices.
 
-    python3 layout/merge_fingers.py FINGERS.spice SCHEMATIC.spice CELL OUT.spice
+    python3 layout/merge_fingers.py FINGERS.spice SCHEMATIC.spice CELL OUT.spice [LEAF.spice ...]
+
+With leaf netlists, CELL is a level above them and its schematic is flattened through them first.
 """
 
 import re
@@ -62,6 +64,15 @@ def kind_of(model, params):
     raise NetlistError(f"unknown device model {model}")
 
 
+def schematic_device(name, nodes, model, params):
+    kind = kind_of(model, params)
+    if kind[0] == "mos":
+        width, fingers = number(params["w"]), int(number(params.get("nf", "1")))
+        return {"name": name, "nodes": nodes, "kind": kind + (round(width, 3), fingers),
+                "model": model, "l": number(params["l"])}
+    return {"name": name, "nodes": nodes, "kind": kind, "model": model}
+
+
 def read_schematic(text, cell):
     ports, devices, inside = None, [], False
     for card in cards(text):
@@ -71,17 +82,55 @@ def read_schematic(text, cell):
         elif words[0].lower().startswith(".ends"):
             inside = False
         elif inside and words[0][0] in "Xx":
-            name, nodes, model, params = split_card(card)
-            kind = kind_of(model, params)
-            if kind[0] == "mos":
-                width, fingers = number(params["w"]), int(number(params.get("nf", "1")))
-                devices.append({"name": name, "nodes": nodes, "kind": kind + (round(width, 3), fingers),
-                                "model": model, "l": number(params["l"])})
-            else:
-                devices.append({"name": name, "nodes": nodes, "kind": kind, "model": model})
+            devices.append(schematic_device(*split_card(card)))
     if ports is None:
         raise NetlistError(f"no .subckt {cell} in the schematic")
     return ports, devices
+
+
+def read_subcircuits(texts):
+    """Every .subckt of the texts: name to (ports, instance cards)."""
+    found, current = {}, None
+    for text in texts:
+        for card in cards(text):
+            words = card.split()
+            if words[0].lower() == ".subckt":
+                if words[1] in found:
+                    raise NetlistError(f".subckt {words[1]} is defined twice")
+                current = words[1]
+                found[current] = (words[2:], [])
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current and words[0][0] in "Xx":
+                found[current][1].append(card)
+    return found
+
+
+def read_hierarchy(texts, cell):
+    """The schematic of cell flattened through the subcircuits of texts.
+    An instance x1 of a cell of our own names its inner net n as x1_n and its device m as x1_m."""
+    subcircuits = read_subcircuits(texts)
+    if cell not in subcircuits:
+        raise NetlistError(f"no .subckt {cell} in the schematic")
+
+    def flatten(name, prefix, nets, above):
+        devices = []
+        for card in subcircuits[name][1]:
+            instance, nodes, model, params = split_card(card)
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            if model in subcircuits:
+                if model in above:
+                    raise NetlistError(f"the schematic of {model} holds itself")
+                ports = subcircuits[model][0]
+                if len(ports) != len(mapped):
+                    raise NetlistError(f"{instance} has {len(mapped)} nodes and {model} {len(ports)} ports")
+                devices += flatten(model, prefix + instance + "_", dict(zip(ports, mapped)), above | {model})
+            else:
+                devices.append(schematic_device(prefix + instance, mapped, model, params))
+        return devices
+
+    ports = subcircuits[cell][0]
+    return ports, flatten(cell, "", {port: port for port in ports}, {cell})
 
 
 def read_fingers(text):
@@ -232,13 +281,20 @@ def write(cell, ports, devices, capacitors, known):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) < 5:
         sys.stderr.write(__doc__)
         return 2
-    fingers_path, schematic_path, cell, out_path = argv[1:]
+    fingers_path, schematic_path, cell, out_path, *leaves = argv[1:]
     try:
-        with open(schematic_path) as handle:
-            ports, schematic = read_schematic(handle.read(), cell)
+        if leaves:
+            texts = []
+            for path in [schematic_path, *leaves]:
+                with open(path) as handle:
+                    texts.append(handle.read())
+            ports, schematic = read_hierarchy(texts, cell)
+        else:
+            with open(schematic_path) as handle:
+                ports, schematic = read_schematic(handle.read(), cell)
         with open(fingers_path) as handle:
             fingers, capacitors = read_fingers(handle.read())
         devices = merge(fingers)

@@ -95,3 +95,31 @@ def test_mim_cap_of_another_size_fails():
     fingers = (CASES / "coupling_fingers.spice").read_text().replace("l=20 w=20", "l=20 w=10")
     with pytest.raises(merge.NetlistError, match="no schematic device fits"):
         merged_coupling(fingers)
+
+
+TOP = """* one stage under a level of our own
+.subckt top vdd vss in out
+xone vdd vss in out stage
+.ends
+"""
+
+
+def merged_top(fingers_text, top_text=TOP):
+    ports, schematic = merge.read_hierarchy([top_text, (CASES / "stage_schematic.spice").read_text()], "top")
+    fingers, capacitors = merge.read_fingers(fingers_text)
+    devices = merge.merge(fingers)
+    known = merge.match(devices, schematic, ports)
+    return merge.write("top", ports, devices, capacitors, known)
+
+
+def test_level_above_is_flattened_through_its_leaf():
+    found = {line.split()[0]: line.split()[1:] for line in merged_top((CASES / "stage_fingers.spice").read_text()).splitlines()
+             if line[:1] in "xC"}
+    assert found["xone_XM1"][:5] == ["out", "in", "xone_mid", "vss", "sky130_fd_pr__nfet_01v8"]
+    assert "W=10" in found["xone_XM1"] and "nf=2" in found["xone_XM1"]
+    assert sorted(found["xone_XR1"][:2]) == ["vdd", "xone_top"]
+
+
+def test_instance_with_wrong_node_count_fails():
+    with pytest.raises(merge.NetlistError, match="3 nodes"):
+        merged_top((CASES / "stage_fingers.spice").read_text(), TOP.replace("in out stage", "out stage"))
