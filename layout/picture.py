@@ -8,13 +8,46 @@ import klayout.lay as lay
 
 WIDTH, HEIGHT = 1200, 900
 GAP_UM = 10.0
+MACRO_HEIGHT = 900
 
 # Centre column from the bottom up; the limiter left of the quad, the bias right of the Gm pair
 COLUMN = ["rf_input", "gm_pair", "quad", "if_buffer"]
 BESIDE = {"lo_limiter": ("quad", -1), "bias": ("gm_pair", 1)}
 
 
+def save(layout, top, target, width, height):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.show_layout(layout, False)
+    view.active_cellview().cell = top
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(target, width, height)
+    print(f"wrote {target} from layout {index}")
+
+
+def macro(source, target):
+    """The placed and wired macro alone, in the proportions of its own box."""
+    layout = db.Layout()
+    layout.read(source)
+    tops = layout.top_cells()
+    if [cell.name for cell in tops] != ["doubal"]:
+        sys.exit(f"expected the top cell doubal, found {[cell.name for cell in tops]}")
+    box = tops[0].dbbox()
+    height = MACRO_HEIGHT
+    width = int(round(height * box.width() / box.height())) + 20
+    save(layout, tops[0], target, width, height)
+
+
 def main(arguments):
+    if arguments[:1] == ["--macro"]:
+        if len(arguments) != 3:
+            sys.exit("usage: picture.py --macro doubal.gds picture.png")
+        macro(*arguments[1:])
+        return
     *sources, target = arguments
     layout = db.Layout()
     for source in sources:
@@ -44,17 +77,7 @@ def main(arguments):
         bottom = anchor.center().y - box.height() / 2
         top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(x - box.left, bottom - box.bottom)))
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
-    view.active_cellview().cell = top
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(target, WIDTH, HEIGHT)
-    print(f"wrote {target} from layout {index}")
+    save(layout, top, target, WIDTH, HEIGHT)
 
 
 if __name__ == "__main__":
