@@ -43,6 +43,9 @@ proc label_of {cell net} {
     select clear
     select area labels
     set found [lindex [what -list] 1]
+    if {[llength $found] != 1 || [lindex $found 0 0] ne $net} {
+        error "$cell has no single label $net"
+    }
     set layer [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5} [lindex $found 0 1]]
     select clear
     dict set labels $cell $net [list $layer {*}$rect]
