@@ -44,7 +44,8 @@ LOAD_FIT_HIGHEST = 100e6
 NOMINAL_DUTY = 0.52
 NOMINAL_EDGE = 60e-12
 
-SETTLE = 1.2e-6
+# Both quad gates start high, so the follower coupling starts at its running charge
+SETTLE = 0.2e-6
 IF_PERIODS = 4
 STEP = 10e-12
 LO_PERIODS = 8
@@ -200,6 +201,7 @@ rrf_n rf_src_n rf_n 100
 xdut vdd 0 0 rf_p rf_n lo_p lo_n if_p if_n doubal
 {WELLS_INSTANCE}
 {FIXTURE_LOAD}
+.ic v(xdut.lo_gate_p)={{vdd}} v(xdut.lo_gate_n)={{vdd}}
 .control
 set num_threads=1
 set filetype=ascii

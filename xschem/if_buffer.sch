@@ -131,12 +131,12 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l_MTP_g lab=pd_b}
 C {lab_pin.sym} 1320 -170 0 1 {name=l_MTP_bt lab=timer}
 C {lab_pin.sym} 1320 -200 0 1 {name=l_MTP_b lab=vdd}
 T {Sets the timer to vdd while pd is high, in a few ns} 1340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MTN L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MTN L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l_MTN_t lab=timer}
 C {lab_pin.sym} 1280 100 0 0 {name=l_MTN_g lab=vbn}
 C {lab_pin.sym} 1320 130 0 1 {name=l_MTN_bt lab=vss}
 C {lab_pin.sym} 1320 100 0 1 {name=l_MTN_b lab=vss}
-T {Runs the timer down once vbn is up, about a fifteenth of the reference current: the hold ends 0.7 us (ff_hot) to 1.7 us (ss_cold) after pd falls, once the Gm gates and the load nodes have settled. W 1 keeps narrow-width effects out of its spread} 1340 40 0 0 0.2 0.2 {}
+T {Runs the timer down once vbn is up, about a twentieth of the reference current: the hold ends 0.75 us (ff_hot) to 1.8 us (ss_cold) after pd falls, once the Gm gates and the load nodes have settled. W 1 keeps narrow-width effects out of its spread} 1340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CT model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 0 {name=l_CT_p lab=timer}
 C {lab_pin.sym} 1600 -70 0 0 {name=l_CT_m lab=vdd}
