@@ -38,7 +38,7 @@ set wake_sizes {
     pd_p {w 1 l 0.15}
     pd_n {w 0.5 l 0.15}
     timer_p {w 1 l 0.15}
-    timer_n {w 0.42 l 0.5}
+    timer_n {w 1 l 4}
     hold_b_p {w 0.42 l 1}
     hold_b_n {w 0.42 l 1}
     hold_p {w 1 l 0.15}
@@ -370,26 +370,28 @@ foreach side {-1 1} {
     rect m3 [expr {$xhb - 0.2}] [expr {$hold_b_stub_y - 0.2}] [expr {$xhb + 0.2}] [expr {$hold_b_track_y + 0.2}]
     via2 $xhb $hold_b_track_y
 
-    # Own n-well with its tap up to the vdd track, and a substrate tap beside the nfet
+    # Own n-well on vbuf, its tap onto the vbuf track, so that the pfet has no body effect;
+    # a substrate tap beside the nfet
     set xt [expr {$side * $u_ntap}]
     set well_inner [expr {$side * ($u_sw_p - 1.4)}]
     set well_outer [expr {$side * ($u_ntap + 0.8)}]
     rect nwell [expr {min($well_inner, $well_outer)}] [expr {$sw_y0 - 0.6}] [expr {max($well_inner, $well_outer)}] [expr {$sw_y0 + $sw_p_w + 0.6}]
     tap nsd [expr {$xt - 0.3}] $sw_y0 [expr {$xt + 0.3}] [expr {$sw_y0 + $sw_p_w}]
-    set xd [expr {$side * $u_vdd}]
-    rect m1 [expr {$xt - 0.3}] [expr {$sw_y0 + $sw_p_w}] [expr {$xt + 0.3}] [expr {$sw_vdd_y + 0.15}]
-    rect m1 [expr {min($xd, $xt) - 0.15}] [expr {$sw_vdd_y - 0.15}] [expr {max($xd, $xt) + 0.15}] [expr {$sw_vdd_y + 0.15}]
-    via_up $xd $sw_vdd_y
-    rect m3 [expr {$xd - 0.2}] [expr {$sw_vdd_y - 0.2}] [expr {$xd + 0.2}] [expr {$vdd_y + 0.2}]
-    via2 $xd $vdd_y
+    via1 $xt $sw_vbuf_y
+
+    # vdd riser of the wake logic, on the n side only
+    if {$side > 0} {
+        set xd [expr {$side * $u_vdd}]
+        rect m3 [expr {$xd - 0.2}] [expr {$sw_vdd_y - 0.2}] [expr {$xd + 0.2}] [expr {$vdd_y + 0.2}]
+        via2 $xd $vdd_y
+    }
     set xs [expr {$side * ($u_sw_n - 0.95)}]
     tap psd [expr {$xs - 0.3}] $sw_y0 [expr {$xs + 0.3}] [expr {$sw_y0 + $sw_n_w}]
 }
 
-# hold and hold_b across the top, vdd on to the p side's riser
+# hold and hold_b across the top
 rect m2 [expr {-$u_hold - 0.2}] [expr {$hold_track_y - 0.25}] [expr {$u_hold + 0.2}] [expr {$hold_track_y + 0.25}]
 rect m2 [expr {-$u_hold_b - 0.2}] [expr {$hold_b_track_y - 0.25}] [expr {$u_hold_b + 0.2}] [expr {$hold_b_track_y + 0.25}]
-rect m2 [expr {-$u_vdd - 0.2}] [expr {$vdd_y - 0.25}] [expr {$follower_x - $ntap_x}] [expr {$vdd_y + 0.25}]
 
 # Wake logic on the n side, between the switch and the ring: one column a
 # stage, nfet under pfet, drains joined on the left, the chain running from
@@ -414,15 +416,15 @@ set logic_mid_y [expr {($n_head + $p_head) / 2}]
 set logic_out_y [expr {$logic_mid_y - 0.8}]
 set timer_x 0
 
-set index 0
+# A column whose nfet is longer than its pfet pushes the next one out by the difference
+set x $logic_x0
 foreach column $logic_columns {
     lassign $column output pfet nfet joined
-    set x [expr {$logic_x0 + $index * $logic_pitch}]
-    incr index
     set wp [size_of $pfet w]
     set wn [size_of $nfet w]
     set cp [strip_offset [size_of $pfet l]]
     set cn [strip_offset [size_of $nfet l]]
+    set next_x [expr {$x + $logic_pitch + max(0.0, 2 * ($cn - $cp))}]
     set xn [expr {$x - $cp + $cn}]
     set gate_x [expr {max($x + $cp, $xn + $cn) + 0.6}]
     place if_buffer_$pfet $x $logic_p_y
@@ -462,6 +464,7 @@ foreach column $logic_columns {
     }
     set column_gate($output) $gate_x
     set column_out($output) $xd
+    set x $next_x
 }
 
 # Stage inputs: each output on metal1 at mid height into the next gate bar inwards
@@ -492,8 +495,10 @@ via2 $u_hold_b $logic_out_y
 rect m3 [expr {$u_hold_b - 0.2}] [expr {$logic_out_y - 0.2}] [expr {$column_out(hold_b) + 0.2}] [expr {$logic_out_y + 0.2}]
 
 # Rails: vss over a p-tap bar into the ring, vdd over the n-tap bar from the riser
-tap psd $logic_x1 [expr {$logic_vss_y - 0.3}] [expr {$sink_x - 0.9}] [expr {$logic_vss_y + 0.3}]
-tap psd [expr {$sink_x + 0.9}] [expr {$logic_vss_y - 0.3}] $logic_x2 [expr {$logic_vss_y + 0.3}]
+# The tap bar leaves room for the timer sink's gate contact, as long as its gate
+set sink_gap [expr {[strip_offset [size_of timer_n l]] + 0.75}]
+tap psd $logic_x1 [expr {$logic_vss_y - 0.3}] [expr {$sink_x - $sink_gap}] [expr {$logic_vss_y + 0.3}]
+tap psd [expr {$sink_x + $sink_gap}] [expr {$logic_vss_y - 0.3}] $logic_x2 [expr {$logic_vss_y + 0.3}]
 rect m2 $logic_x1 [expr {$logic_vss_y - 0.25}] [expr {$outer_x - 0.17}] [expr {$logic_vss_y + 0.25}]
 via1 [expr {$outer_x - 0.3}] $logic_vss_y
 rect nwell [expr {$logic_x1 - 0.5}] [expr {$logic_p_y - 1.3}] [expr {$logic_x2 + 0.5}] [expr {$logic_vdd_y + 0.8}]
@@ -502,7 +507,7 @@ rect m2 [expr {$u_vdd - 0.2}] [expr {$logic_vdd_y - 0.25}] $logic_x2 [expr {$log
 via2 $u_vdd $logic_vdd_y
 for {set x [expr {$logic_x1 + 0.5}]} {$x < $logic_x2 - 0.3} {set x [expr {$x + 2.0}]} {
     via1 $x $logic_vdd_y
-    if {abs($x - $sink_x) > 1.4 && $x < $logic_x2 - 0.3} {
+    if {abs($x - $sink_x) > $sink_gap + 0.5 && $x < $logic_x2 - 0.3} {
         via1 $x $logic_vss_y
     }
 }
