@@ -53,11 +53,16 @@ save @m.xprobe_quad_3.msky130_fd_pr__nfet_01v8[id] @m.xprobe_quad_4.msky130_fd_p
 
 tran 10p $&t_stop $&t_settle
 
-* quad gate extremes from the simulator's own time points, ahead of linearize
+* quad gate extremes from the simulator's own time points, ahead of linearize, which
+* starts a plot of its own; they are kept as variables for the -18 dBm run
 let gate_peak_p_v = vecmax(v(xdut.lo_gate_p))
 let gate_peak_n_v = vecmax(v(xdut.lo_gate_n))
 let gate_least_p_v = vecmin(v(xdut.lo_gate_p))
 let gate_least_n_v = vecmin(v(xdut.lo_gate_n))
+set peak_p = "$&gate_peak_p_v"
+set peak_n = "$&gate_peak_n_v"
+set least_p = "$&gate_least_p_v"
+set least_n = "$&gate_least_n_v"
 linearize
 let t_window = time - time[0]
 let omega_if = 2*pi*10.7e6
@@ -108,13 +113,8 @@ if headroom_n < sink_headroom_v
 end
 echo "sink_headroom_v = $&sink_headroom_v"
 
-* the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain
-* and the gate extremes are kept as variables
+* the same window again at -18 dBm; vectors of the first run stay in its plot, so the gain is kept as a variable
 set gain_small = "$&gain_db"
-set peak_p = "$&gate_peak_p_v"
-set peak_n = "$&gate_peak_n_v"
-set least_p = "$&gate_least_p_v"
-set least_n = "$&gate_least_n_v"
 let half_large = rf_large/2
 alter @vrf_p[sin] = [ 0 $&half_large $&f_rf ]
 alter @vrf_n[sin] = [ 0 -$&half_large $&f_rf ]

@@ -53,3 +53,26 @@ def test_testbench_recovers_the_tanh_pair(tmp_path):
     assert found["iip3_dbm"] == pytest.approx(fit.available_dbm(2 * 0.25 / 0.96), abs=0.2)
     expected_gain = 0.96 * gm.a1 * 890.0 * 2 / math.pi * 0.84 / abs(1 + 1j * 10.7e6 / 580e6)
     assert found["gain_db"] == pytest.approx(20 * math.log10(expected_gain), abs=0.05)
+
+
+def test_intercept_does_not_follow_the_lo(tmp_path):
+    """The fits-only bench gives the model a nominal LO; the input-referred intercept must not depend on it."""
+    import numpy as np
+
+    import model_fit as fit
+
+    sweep = np.arange(-600, 601) * 1e-3
+    gm = fit.fit_odd(sweep, 1.4e-3 * np.tanh(sweep / 0.25), 0.053)
+    base = {"IN_GAIN": 0.96, "IN_PHASE_DEG": -4.2, "GM_A1": gm.coefficients[0], "GM_A3": gm.coefficients[1],
+            "GM_A5": gm.coefficients[2], "LOAD_R": 890.0, "LOAD_POLE": 580e6, "BUF_GAIN": 0.84,
+            "BUF_PHASE_DEG": 0.5, "GAIN_DBM": -40.0, "TWO_TONE_DBM": -34.0, "SWEEP": 0, "STEP": 10e-12}
+    nominal = model.run_model(tmp_path, base | {"LO_DUTY": model.NOMINAL_DUTY, "LO_EDGE": model.NOMINAL_EDGE})
+    skewed = model.run_model(tmp_path, base | {"LO_DUTY": 0.545, "LO_EDGE": 80e-12})
+    assert skewed["gain_db"] < nominal["gain_db"] - 0.02
+    assert skewed["iip3_dbm"] == pytest.approx(nominal["iip3_dbm"], abs=0.05)
+
+
+def test_unknown_argument_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["model.py", "--fits"])
+    with pytest.raises(BenchError, match="fits-only"):
+        model.main()
