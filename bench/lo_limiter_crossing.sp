@@ -11,7 +11,7 @@ vlon src_n 0 sin(0 {-lo_emf/2} 423.22meg)
 rlop src_p lo_p 50
 rlon src_n lo_n 50
 
-xlim vdd_lim 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
+xlim vdd_lim 0 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
 
 * Gate load: the drawn quad from its merged extraction, which signoff keeps
 * because this configuration does not list quad. Its sources pull about 0.6 mA

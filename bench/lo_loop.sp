@@ -11,7 +11,7 @@ vsup vdd 0 {vdd}
 rlop lo_p 0 50
 rlon lo_n 0 50
 
-xlim vdd 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
+xlim vdd 0 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
 xquad vdd 0 gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
 rgmp gm_p 0 1k
 rgmn gm_n 0 1k

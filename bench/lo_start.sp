@@ -12,7 +12,7 @@ vlon src_n 0 sin(0 {-lo_emf/2} 423.22meg)
 rlop src_p lo_p 50
 rlon src_n lo_n 50
 
-xlim vdd_lim 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
+xlim vdd_lim 0 0 lo_p lo_n lo_gate_p lo_gate_n lo_limiter
 
 * quad with about 0.6 mA pulled from each source node, as the Gm pair does at tt
 xquad vdd 0 gm_p gm_n lo_gate_p lo_gate_n mix_p mix_n quad
@@ -73,39 +73,11 @@ echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "idd_ma = $&idd_ma"
 
-* settling, one LO period at a time. A period passes when each output spends
-* at least a quarter of it above 0.9 vdd and a quarter below 0.1 vdd (peaks
-* alone are not enough, since the Miller kick of the last stage overshoots the
-* rail during the ramp), and is above vdd/2 for 45 to 55 % of it.
-* settle_us is the end of the last period that fails, vdd being the final value.
-set levels = ( $&half $&high $&low )
-linearize v(lo_gate_p) v(lo_gate_n)
-let half = $levels[1]
-let high = $levels[2]
-let low = $levels[3]
-let periods = floor((length(v(lo_gate_p))-1)/per)
-let last_bad = 0
-let k = 0
-while k < periods
-  let first = k*per
-  let final = first+per-1
-  let wave_p = v(lo_gate_p)[first,final]
-  let wave_n = v(lo_gate_n)[first,final]
-  let on_p = mean(wave_p gt half)
-  let on_n = mean(wave_n gt half)
-  let full_p = (mean(wave_p gt high) ge 0.25) and (mean(wave_p lt low) ge 0.25)
-  let full_n = (mean(wave_n gt high) ge 0.25) and (mean(wave_n lt low) ge 0.25)
-  let good = full_p and full_n and (on_p ge 0.45) and (on_p le 0.55) and (on_n ge 0.45) and (on_n le 0.55)
-  if good = 0
-    let last_bad = k+1
-  end
-  let k = k+1
-end
-if k = 0
-  let last_bad = 1e6
-end
-let settle_us = last_bad*per*tstep*1e6
-
-echo "settle_us = $&settle_us"
+* waveforms for the settle check, bench/lo_settle.py, which signoff runs after the deck
+* in this run's folder
+linearize v(supply) v(lo_gate_p) v(lo_gate_n)
+set wr_singlescale
+set wr_vecnames
+wrdata lo_start.data v(supply) v(lo_gate_p) v(lo_gate_n)
 .endc
 .end

@@ -12,14 +12,29 @@ set stages {
     {1 3.5 1 2 1}
     {2 5 1 2 1}
     {3 18 3 6 1}
-    {4 84 14 10 2}
+    {4 96 16 12 2}
     {x 2 1 5 1}
+}
+
+# Power-down devices of each chain: pd_b inverter, header and footer of stage 1,
+# and the pull device that parks the first output
+set pd_devices {
+    {lo_limiter_pb sky130_fd_pr__pfet_01v8 1.5 1}
+    {lo_limiter_nb sky130_fd_pr__nfet_01v8 1.1 1}
+    {lo_limiter_head sky130_fd_pr__pfet_01v8 3.5 4}
+    {lo_limiter_foot sky130_fd_pr__nfet_01v8 2 4}
+    {lo_limiter_pull_n sky130_fd_pr__nfet_01v8 1.1 1}
+    {lo_limiter_pull_p sky130_fd_pr__pfet_01v8 1.1 1}
 }
 
 foreach stage $stages {
     lassign $stage name pw pnf nw nnf
     device lo_limiter_p$name sky130_fd_pr__pfet_01v8 [list w [expr {double($pw) / $pnf}] l $mos_l nf $pnf guard 0]
     device lo_limiter_n$name sky130_fd_pr__nfet_01v8 [list w [expr {double($nw) / $nnf}] l $mos_l nf $nnf guard 0]
+}
+foreach pd_device $pd_devices {
+    lassign $pd_device cell generator finger nf
+    device $cell $generator [list w $finger l $mos_l nf $nf guard 0]
 }
 device lo_limiter_rf sky130_fd_pr__res_high_po_0p35 [list w $rf_w l $rf_l guard 0]
 device lo_limiter_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_side l $cc_side]
@@ -76,6 +91,20 @@ set pitch 0.48
 set rf_x 29.2
 set tap_left 19.9
 
+# Power-down column left of stage 1: pd on metal3, the pd_b inverter, header and
+# footer, and the pull device next to stage 1
+set pd_x 21.6
+set pd_top 22.2
+set inverter_x 23.6
+set switch_x 27.4
+set pull_x 32.2
+set gate_via_x 31.1
+set head_y 2.9
+set foot_y 16.05
+set jumper_x 34.7
+set head_jumper_y 3.3
+set foot_jumper_y 15.7
+
 # Source and drain tracks sit a quarter finger from the centre, at most 1 um
 proc track {w} {
     return [expr {min(1.0, $w / 4.0)}]
@@ -118,10 +147,13 @@ proc mos {cell side row_y xl w nf supply_y} {
 }
 
 # Gate and drain columns of one inverter between its two rows
-proc inverter {name side xl pw pnf nw nnf} {
+proc inverter {name side xl pw pnf nw nnf {psupply 0.6} {nsupply ""}} {
     global pmos_y nmos_y input_y vss_y pitch
-    lassign [mos lo_limiter_p$name $side $pmos_y $xl $pw $pnf 0.6] pend ptrack
-    lassign [mos lo_limiter_n$name $side $nmos_y $xl $nw $nnf [expr {$vss_y - 0.55}]] nend ntrack
+    if {$nsupply eq ""} {
+        set nsupply [expr {$vss_y - 0.55}]
+    }
+    lassign [mos lo_limiter_p$name $side $pmos_y $xl $pw $pnf $psupply] pend ptrack
+    lassign [mos lo_limiter_n$name $side $nmos_y $xl $nw $nnf $nsupply] nend ntrack
     set pwf [expr {double($pw) / $pnf}]
     set nwf [expr {double($nw) / $nnf}]
     vwire m1 $side [expr {$xl - 0.55}] [expr {$pmos_y + $pwf / 2 + 0.16}] [expr {$nmos_y - $nwf / 2 - 0.16}] 0.3
@@ -145,7 +177,12 @@ foreach side {1 -1} {
     set outputs {}
     foreach stage $stages {
         lassign $stage name pw pnf nw nnf
-        lassign [inverter $name $side $xl $pw $pnf $nw $nnf] end out_x
+        if {$name eq "1"} {
+            # stage 1 takes its supplies from the header and the footer
+            lassign [inverter $name $side $xl $pw $pnf $nw $nnf $head_y $foot_y] end out_x
+        } else {
+            lassign [inverter $name $side $xl $pw $pnf $nw $nnf] end out_x
+        }
         if {$name ne "x"} {
             set layer [expr {$name eq "1" ? "m1" : "m2"}]
             hwire $layer $side $previous [expr {$xl - 0.55}] $input_y 0.4
@@ -168,6 +205,71 @@ foreach side {1 -1} {
     set cell_right [expr {max($cell_right, $right)}]
     set out1_$chain [lindex $outputs 0]
 }
+
+
+# Gate stub on metal1 from the left bar of a device's gate ring out to a via stack
+proc gate_stub {side ring_x ring_y via_x via_y layers} {
+    vwire m1 $side $via_x [expr {min($via_y, $ring_y) - 0.15}] [expr {max($via_y, $ring_y) + 0.15}] 0.3
+    hwire m1 $side $via_x [expr {$ring_x + 0.3}] $ring_y 0.3
+    rect m1 [expr {$via_x - 0.2}] [expr {$side * $via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$side * $via_y + 0.2}]
+    via1 $via_x [expr {$side * $via_y}]
+    if {$layers > 2} {
+        rect m2 [expr {$via_x - 0.2}] [expr {$side * $via_y - 0.2}] [expr {$via_x + 0.2}] [expr {$side * $via_y + 0.2}]
+        via2 $via_x [expr {$side * $via_y}]
+    }
+}
+
+foreach side {1 -1} {
+    # pd_b inverter
+    lassign [inverter b $side $inverter_x 1.5 1 1.1 1] end pd_b_x
+    hwire m1 $side $pd_x [expr {$inverter_x - 0.55}] $input_y 0.3
+    rect m1 [expr {$pd_x - 0.2}] [expr {$side * $input_y - 0.2}] [expr {$pd_x + 0.2}] [expr {$side * $input_y + 0.2}]
+    via1 $pd_x [expr {$side * $input_y}]
+    via2 $pd_x [expr {$side * $input_y}]
+
+    # Header and footer; their free ends jump on metal3 to the supply plates of stage 1
+    set ring_x [expr {$switch_x - 0.7}]
+    lassign [mos lo_limiter_head $side $pmos_y $switch_x 14 4 0.6] head_end head_track
+    lassign [mos lo_limiter_foot $side $nmos_y $switch_x 8 4 [expr {$vss_y - 0.55}]] foot_end foot_track
+    set jump_x [expr {$switch_x + 3 * $pitch}]
+    set head_ring [expr {$pmos_y - 1.75 - 0.16 - 0.15}]
+    set foot_ring [expr {$nmos_y - 1.0 - 0.16 - 0.15}]
+    gate_stub $side $ring_x $head_ring 26.3 $head_ring 3
+    hwire m3 $side $pd_x 26.3 $head_ring 0.4
+    gate_stub $side $ring_x $foot_ring 26.3 $foot_ring 2
+    hwire m2 $side $pd_b_x 26.3 $foot_ring 0.4
+
+    foreach {track level} [list $head_track $head_jumper_y $foot_track $foot_jumper_y] {
+        via2 $jump_x [expr {$side * $track}]
+        vwire m3 $side $jump_x $track [expr {$level + ($level > $track ? 0.2 : -0.2)}] 0.4
+        hwire m3 $side $jump_x $jumper_x $level 0.4
+        hwire m2 $side [expr {$jumper_x - 0.25}] $first_x $level 0.7
+        via2 $jumper_x [expr {$side * $level}]
+    }
+
+    # Pull device beside stage 1, its drain on the first output's track
+    if {$side > 0} {
+        lassign [mos lo_limiter_pull_n $side $nmos_y $pull_x 1.1 1 [expr {$vss_y - 0.55}]] pull_end pull_track
+        set pull_ring [expr {$nmos_y - 0.55 - 0.16 - 0.15}]
+        set stage_track [expr {$nmos_y - 0.5}]
+        gate_stub $side [expr {$pull_x - 0.7}] $pull_ring $gate_via_x 11.9 3
+        hwire m3 $side $pd_x $gate_via_x 11.9 0.4
+    } else {
+        lassign [mos lo_limiter_pull_p $side $pmos_y $pull_x 1.1 1 0.6] pull_end pull_track
+        set pull_ring [expr {$pmos_y + 0.55 + 0.16 + 0.15}]
+        set stage_track [expr {$pmos_y + 0.875}]
+        gate_stub $side [expr {$pull_x - 0.7}] $pull_ring $gate_via_x 6.3 3
+        via2 $pd_b_x [expr {$side * 6.3}]
+        hwire m3 $side $pd_b_x $gate_via_x 6.3 0.4
+    }
+    set low [expr {min($pull_track, $stage_track) - 0.2}]
+    set high [expr {max($pull_track, $stage_track) + 0.2}]
+    rect m2 [expr {$pull_end - 0.2}] [expr {$side > 0 ? $low : -$high}] [expr {$first_x + $pitch + 0.2}] [expr {$side > 0 ? $high : -$low}]
+}
+
+# pd on metal3 down the left of the power-down column, its pin on the top edge
+rect m3 [expr {$pd_x - 0.2}] [expr {-$input_y - 0.3}] [expr {$pd_x + 0.2}] $pd_top
+pin pd m3 [expr {$pd_x - 0.2}] [expr {$pd_top - 0.6}] [expr {$pd_x + 0.2}] $pd_top
 
 set cell_right [expr {ceil(max($cell_right, $rf_x + 27.8))}]
 set cross_p [expr {$stage4_out + 1.6}]
@@ -214,7 +316,7 @@ foreach side {1 -1} {
 }
 
 # vdd strap on the axis over the n-well tap, and the n-well of both pfet rows
-set well_left [expr {$first_x - 1.6}]
+set well_left [expr {$inverter_x - 1.6}]
 tap nsd $well_left -0.5 [expr {$cell_right - 0.2}] 0.5
 rect m2 $well_left -0.6 $cell_right 0.6
 for {set x [expr {$well_left + 0.6}]} {$x < $cell_right - 0.4} {set x [expr {$x + 2.0}]} {
