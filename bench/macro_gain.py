@@ -32,7 +32,7 @@ vlo_p_{tag} lo_src_p_{tag} 0 dc 0 sin(0 {lo_half:.8g} {f_lo:.8g})
 vlo_n_{tag} lo_src_n_{tag} 0 dc 0 sin(0 {lo_minus:.8g} {f_lo:.8g})
 rlo_p_{tag} lo_src_p_{tag} lo_p_{tag} 50
 rlo_n_{tag} lo_src_n_{tag} lo_n_{tag} 50
-xdut_{tag} vdd_{tag} 0 rf_p_{tag} rf_n_{tag} lo_p_{tag} lo_n_{tag} if_p_{tag} if_n_{tag} {subckt}
+xdut_{tag} vdd_{tag} 0 0 rf_p_{tag} rf_n_{tag} lo_p_{tag} lo_n_{tag} if_p_{tag} if_n_{tag} {subckt}
 xwells_{tag} vdd_{tag} if_p_{tag} if_n_{tag} if_buffer_wells
 rload_{tag} if_p_{tag} if_n_{tag} 1k
 cload_{tag} if_p_{tag} if_n_{tag} 2p

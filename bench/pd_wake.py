@@ -7,16 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lo_settle  # noqa: E402
+
 COLUMNS = ("time", "v(vdd)", "v(pd)", "v(xdut.lo_gate_p)", "v(xdut.lo_gate_n)", "v(cm)")
 CM_BAND = 20e-3
 # The final common mode is the mean of the last 0.2 us; the 0.2 us before it may differ by this much
 FINAL_SPAN = 0.2e-6
 DRIFT_LIMIT = 5e-3
-DUTY_LOW, DUTY_HIGH = 0.45, 0.55
-# Full swing: at least a quarter of each period above 0.9 vdd and a quarter below 0.1 vdd
-SWING_SHARE = 0.25
-# Periods that must follow the last failing one before the end of the run
-SETTLED_PERIODS = 20
 
 
 class WakeError(RuntimeError):
@@ -41,19 +39,14 @@ def read_waves(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def crossings(time, wave, level, rising):
-    """Interpolated times at which the wave crosses level in the given direction."""
-    above = wave > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def pd_fall(time, pd, vdd):
-    falls = crossings(time, pd, vdd / 2, rising=False)
-    if falls.size != 1:
-        raise WakeError(f"pd falls through vdd/2 {falls.size} times, not once")
-    return falls[0]
+    """Interpolated time at which pd falls through vdd/2, which must happen exactly once."""
+    above = pd > vdd / 2
+    index = np.nonzero(~above[1:] & above[:-1])[0]
+    if index.size != 1:
+        raise WakeError(f"pd falls through vdd/2 {index.size} times, not once")
+    i = index[0]
+    return time[i] + (vdd / 2 - pd[i]) / (pd[i + 1] - pd[i]) * (time[i + 1] - time[i])
 
 
 def common_mode_wake(time, cm, start):
@@ -71,34 +64,15 @@ def common_mode_wake(time, cm, start):
     return (time[outside].max() - start) if outside.any() else 0.0, final
 
 
-def lo_wake(time, gate_p, gate_n, vdd, start):
-    """End of the last LO period after start that is short of full swing or outside 45 to 55 % duty."""
-    last_bad = start
-    periods = 0
-    for wave in (gate_p, gate_n):
-        rises = crossings(time, wave, vdd / 2, rising=True)
-        falls = crossings(time, wave, vdd / 2, rising=False)
-        rises = rises[rises >= start]
-        if rises.size < SETTLED_PERIODS + 2:
-            raise WakeError(f"only {rises.size} LO periods after pd falls")
-        periods = rises.size - 1
-        for first, second in zip(rises[:-1], rises[1:]):
-            inside = falls[(falls > first) & (falls < second)]
-            span = (time >= first) & (time < second)
-            good = inside.size == 1 and span.sum() >= 8
-            if good:
-                duty = (inside[0] - first) / (second - first)
-                samples = wave[span]
-                weights = np.diff(np.append(time[span], second))
-                share_high = weights[samples > 0.9 * vdd].sum() / (second - first)
-                share_low = weights[samples < 0.1 * vdd].sum() / (second - first)
-                good = DUTY_LOW <= duty <= DUTY_HIGH and share_high >= SWING_SHARE and share_low >= SWING_SHARE
-            if not good:
-                last_bad = max(last_bad, second)
-        if last_bad > rises[-SETTLED_PERIODS - 1]:
-            raise WakeError("the LO fails a period within the last "
-                            f"{SETTLED_PERIODS} periods of the run, so it has not settled")
-    return last_bad - start, periods
+def lo_wake(time, supply, gate_p, gate_n, start):
+    """End of the last LO period after start that fails lo_start's period check, in us from start."""
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise WakeError("the run ends before pd falls")
+    try:
+        return lo_settle.settle_us(time[after], supply[after], gate_p[after], gate_n[after])
+    except lo_settle.SettleError as error:
+        raise WakeError(str(error)) from None
 
 
 def figures(path):
@@ -107,9 +81,9 @@ def figures(path):
     vdd = float(np.mean(waves["v(vdd)"][time >= time[-1] - FINAL_SPAN]))
     start = pd_fall(time, waves["v(pd)"], vdd)
     cm_wake, cm_final = common_mode_wake(time, waves["v(cm)"], start)
-    lo_time, periods = lo_wake(time, waves["v(xdut.lo_gate_p)"], waves["v(xdut.lo_gate_n)"], vdd, start)
-    return [("wake_lo_us", 1e6 * lo_time), ("wake_if_us", 1e6 * cm_wake), ("if_cm_v", cm_final),
-            ("wake_periods", periods), ("wake_us", 1e6 * max(lo_time, cm_wake))]
+    lo_us = lo_wake(time, waves["v(vdd)"], waves["v(xdut.lo_gate_p)"], waves["v(xdut.lo_gate_n)"], start)
+    return [("wake_lo_us", lo_us), ("wake_if_us", 1e6 * cm_wake), ("if_cm_v", cm_final),
+            ("wake_us", max(lo_us, 1e6 * cm_wake))]
 
 
 def main():

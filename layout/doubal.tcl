@@ -273,6 +273,15 @@ wire vbp {xbias vbp} {xgm vbp} [list [list x [dict get $column vbp]] [list y $vb
 wire vbuf {xbias vbuf} {xbuf vbuf} [list [list x [dict get $column vbuf]] [list y $vbuf_top_y] [list x $right_column] [list y [py xbuf vbuf]] [list x [px xbuf vbuf]]]
 wire vcm {xbias vcm} {xrf vcm} [list [list x [dict get $column vcm]] [list y $vcm_y] [list x $right_column] [list y [py xrf vcm]] [list x [px xrf vcm]]]
 
+# pd: from the right edge into the bias, up the bias's right side to the followers, and
+# across the gap between the quad and the followers to the limiter's top edge. It leaves
+# the bias on metal3, since the bias has metal2 under its pin, and crosses the gap on
+# metal4, since vbn and vbuf run through the same gap on metal2.
+set pd_x [expr {$bias_right + 1.2}]
+set pd_gap_y [expr {$mix_y + 1.2}]
+wire pd {xbias pd} {xbuf pd} [list [list x $pd_x m3] [list y [py xbuf pd]] [list x [px xbuf pd]]]
+wire pd {xlo pd} {xbias pd} [list [list y $pd_gap_y] [list x $pd_x m4] [list y [py xbias pd]] [list x [px xbias pd] m3]]
+
 # Supplies: metal5 straps over the cells, metal4 trunks on the right
 strap vdd {xbias vdd} $vdd_x $right_edge
 foreach inst {xgm xquad xlo xbuf} {strap vdd [list $inst vdd] $vdd_x}
@@ -297,7 +306,10 @@ foreach {net pin} {vdd {xbias vdd} vss {xgm vss}} {
     port make
     port use [expr {$net eq "vdd" ? "power" : "ground"}]
 }
-# pd, right edge: the power-down input joins bias, lo_limiter and if_buffer here
+segment m3 [px xbias pd] [py xbias pd] $right_edge [py xbias pd] $wire_w
+pin pd m3 [expr {$right_edge - 0.6}] [expr {[py xbias pd] - $wire_w / 2}] $right_edge [expr {[py xbias pd] + $wire_w / 2}]
+port make
+port use signal
 
 puts "doubal wire lengths (um): $lengths"
 lassign [bbox doubal] x1 y1 x2 y2

@@ -72,9 +72,9 @@ def test_slow_common_mode_orders_the_total(tmp_path):
     assert slow["wake_if_us"] == pytest.approx(0.3 * np.log(15), abs=0.005)
 
 
-def test_lo_that_never_settles_fails(tmp_path):
-    with pytest.raises(pd_wake.WakeError, match="not settled"):
-        pd_wake.figures(waves(tmp_path, duty_before=0.56, periods_before=5000))
+def test_lo_that_never_settles_reads_the_whole_window(tmp_path):
+    found = dict(pd_wake.figures(waves(tmp_path, duty_before=0.56, periods_before=5000)))
+    assert found["wake_lo_us"] > 1e6 * (STOP - FALL) - 2 * PERIOD * 1e6
 
 
 def test_drifting_common_mode_fails(tmp_path):
