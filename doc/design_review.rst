@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4 and E6 came from the same review of the plan and shaped the I/Q variant, which is now built. F2, F3 and G1, G2, G4 to G8 (the macro and power-down) belong to parts not built yet and stand in signoff/pending under those parts. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4 and E6 came from the same review of the plan and shaped the I/Q variant, which is now built. F2, F3 and G1 to G8 shaped the macro and its power-down, and J1 to J7 and K1 to K5 came from the review of the drawn cells and the I/Q variant and from the review of the plan's changes after it. J3 to J5 and K4 belong to the I/Q variant's LO path, which is not mended yet, and stand in signoff/pending under doubal_iq_layout. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,93 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - minor
      - RL_iq (1.8 kohm), the caps to vdd (1.54 pF a node) and CF were sized together, and CF is left out: the caps to vdd already shunt the 2 f_LO ripple, and a cap across the nodes counts twice. The pole sits at 42 to 65 MHz over the corners.
      - The gain rows at every corner (9.63 dB at least). The cell bench iq_channel (``make iq_cells``) prints the pole.
+   * - F2
+     - The Gm drain margin under the -18 dBm tone was 0.055 V at ss_hot, the first figure that a drawn bias with other currents would take away.
+     - minor
+     - None needed. The drawn bias kept it positive.
+     - conv at every corner prints gm_drain_margin_large_v (0.05 V at ss_hot in the CI runs, README).
+   * - F3
+     - With the LO absent the limiter rests at its trip points, and the supply rises above its figure with the LO running.
+     - minor
+     - The datasheet states the supply with the LO absent, and ``pd`` holds the mixer off until the LO runs.
+     - conv with ``--at lo_emf=0`` on the drawn cells: 16.75 mW at tt and 23.46 mW at ff_hot (a copy of conv without its crossing measures at ff_hot, where there is no crossing), recorded in the datasheet.
+   * - G1
+     - Power-down as first written parked both limiter chains low, so each latch NMOS fought a 96 um output PMOS, and left the start-up's pull-up feeding its switch.
+     - serious
+     - The chains park in opposite states with no DC path, MSP's gate goes to ``pd`` and the kick device MST has a series switch MSS.
+     - pd_lo at tt and ff_hot: supply current with ``pd`` high (rows pd_current_typical, at most 1 uA, and pd_current_hot, at most 10 uA).
+   * - G2
+     - A wake from a long power-down refilled the follower gates from MP5's 8.5 uA at ss_cold, 1.6 us after the core restarts.
+     - serious
+     - ``vcm`` and ``vbuf`` are not driven in power-down. MP5 is sized as MP4 (W 160, 68 uA at ss_cold) with MRB and RBUF scaled so that ``vbuf`` keeps its level, and the wake hold of ``if_buffer`` ties the follower gates to ``vbuf`` (K1).
+     - pd_lo at every corner (row pd_if_wake, at most 2 us) and pd_bias (row pd_wake, at most 1.5 us), both from the operating point with ``pd`` high.
+   * - G3
+     - The follower well junctions in spice/doubal.spice would leave the macro's LVS two devices short.
+     - serious
+     - The junctions stand in spice/if_buffer_wells.spice, which every bench with the followers includes. spice/doubal.spice holds cells only.
+     - LVS of the whole macro in signoff/doubal_top.toml against spice/doubal.spice over the six leaf netlists.
+   * - G4
+     - One power-down bench with the LO on through 2 us of power-down, a wake and three pulses would take about 3 minutes a corner, and 12 more for the fault.
+     - serious
+     - The bias wake and the three pulses run in pd_bias with no LO (seconds a corner), at which the fault ``startup_disarmed`` aims. The supply current and the LO wake run in pd_lo, 0.4 us of power-down and 2.4 us after ``pd`` falls.
+     - The CPU minutes of signoff/doubal.toml that ``.ci/run`` prints (README).
+   * - G5
+     - The macro's gain row would compare with a figure of another configuration, which signoff can't read.
+     - serious
+     - bench/macro_gain.py runs the -40 dBm tone on the macro's merged extraction and on the cells' own extractions side by side in one transient, and prints both gains and their difference.
+     - Rows macro_gain (at least 4 dB) and macro_wiring_loss (within 0.3 dB) in signoff/doubal_top.toml, at tt.
+   * - G6
+     - The floorplan put ``if_buffer`` beside the quad, which breaks the mirror symmetry of the load nets.
+     - minor
+     - ``if_buffer`` sits over the quad, ``lo_limiter`` left of it, and the gate, Gm, load and IF pairs are mirrored about the core's axis at equal lengths.
+     - layout/doubal.tcl prints each wire's length (doc/layout.md), and LVS of the macro.
+   * - G7
+     - "No row moves by more than its spread" can't be measured, since ngspice repeats exactly.
+     - minor
+     - Each power-down switch has a number: gain under 0.05 dB, NF under 0.1 dB, LO duty under 0.2 %, bias settling under 0.05 us, at every corner against the run before.
+     - The README's table of both CI runs.
+   * - G8
+     - A deep n-well at the macro's edge can break a neighbour's spacing, and the LEF carries no keep-out.
+     - minor
+     - The deep n-wells keep 13.6 um or more to the macro's edge, against the kit's 6.3 um.
+     - Measured on the macro's GDS (doc/layout.md), and DRC of the macro.
+   * - J1
+     - At ff_hot the quad gates overshot to 1.954 V on every LO edge, with MN4P and MN4N conducting at the end of the kit's 1.95 V model range.
+     - serious
+     - The output stage was made stronger on both sides (MP4 96 um, MN4 12 um), which holds the high gate and catches the kick with the duty unmoved (doc/failures/lo-gate-overshoot-ff-hot.md).
+     - conv prints each gate's peak and least level over both RF levels, and the row quad_gate_peak holds the peak at 1.95 V or below at every corner. At ff_hot it reads 1.947 V, 3 mV inside the bound.
+   * - J2
+     - After a supply ramp at ss_cold the IF common mode was 137 mV low at 2 us and within 10 mV only at 5.7 us, which no row saw.
+     - serious
+     - bias_start prints the time at which the IF common mode comes within 20 mV of its value at the end of its 4 us window (if_cm_settle_us), or that it has not settled. The wake hold's timer cap is tied to vdd, so it also holds the follower gates through a supply ramp.
+     - bias_start at every corner (design figure, README), and pd_lo at every corner for the wake from ``pd``.
+   * - J6
+     - lo_start's settle check counted samples at 200 a period, so a 55.31 % duty at ss_cold and -20 dBm passed the 55 % bound.
+     - minor
+     - bench/lo_settle.py judges each period after the run, with the duty from interpolated crossings of vdd/2 and the swing from the time above 0.9 vdd and below 0.1 vdd. pd_lo uses the same check after ``pd`` falls.
+     - tests/test_lo_settle.py (a 50 % wave settles, a 55.3 % and a 44.7 % pulse fail, a short swing fails, a missing or garbled file fails) and tests/test_pd_wake.py. lo_start at ss_cold and -20 dBm now fails, and stands in signoff/pending.
+   * - J7
+     - The fault ``re_short`` reran the whole model bench with its transistor transient at every corner, to catch a figure of the block fits and the model alone.
+     - serious (budget)
+     - A short bench, model_iip3 (``bench/model.py --fits-only``), runs the block fits and the model's two-tone without the transient, with its own row at -8 dBm at every corner, and the fault aims at that row.
+     - The CPU minutes that ``.ci/run`` prints. tests/test_model_bench.py shows that the model's intercept does not follow its LO duty and edge, which the short bench takes as nominal.
+   * - K1
+     - The follower gates refill through 100 kohm onto 5 pF, so no ``vbuf`` source can bring the IF common mode within 20 mV in 2 us.
+     - serious
+     - A wake hold in ``if_buffer``: a transmission gate from ``vbuf`` to each follower gate across R1 and R2, closed while ``pd`` is high and until a 1 pF timer, run down by a twentieth of the reference current once ``vbn`` is up, falls through an inverter's threshold (0.75 us after ``pd`` falls at ff_hot, 1.65 us at ss_cold). Three cuts were needed (doc/failures/wake-hold.md).
+     - pd_lo at every corner (row pd_if_wake).
+   * - K2
+     - Parking a chain high with only a header on its first stage leaves 1.8 V across its 50 kohm feedback resistor, 36 uA.
+     - serious
+     - Each first stage has a header and a footer, and a pull device parks it (low on the p chain, high on the n chain), so the gate of the chain that parks high follows its output to vdd with no current.
+     - pd_lo at tt and ff_hot (rows pd_current_typical and pd_current_hot).
+   * - K3
+     - Splitting the model bench would leave one of the locked rows iip3 and model_gain with no figure.
+     - serious
+     - The bench ``model`` stays whole. model_iip3 is a second bench with a row of its own.
+     - signoff/doubal.toml ends SIGNOFF PASS with both locked rows judged.
+   * - K5
+     - The macro, the power-down rows and the channel mismatch add at least 17 minutes to the 2-core run of 55.
+     - serious (budget)
+     - conv's and the model's transients start with both quad gates held high at the operating point, so the follower coupling starts at its running charge and 0.2 us of settling replaces 1.2 us. The gain moved by 0.006 to 0.007 dB in conv and by 0.003 to 0.008 dB in the model's transient at the four corners. The fault re_short aims at model_iip3 (J7).
+     - The 2-core run recorded in the README.

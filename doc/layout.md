@@ -1,6 +1,6 @@
 # Layout
 
-All six leaf cells are drawn, each by a short Magic script of its own (`layout/CELL.tcl`), with the drawing helpers (rectangles, vias, taps, pins, device placement) in `layout/draw.tcl`. Every transistor, resistor and MIM cap comes from the kit's own generators in Magic's sky130 Tcl (`sky130::sky130_fd_pr__nfet_01v8_draw` and its siblings), each drawn once into a small device cell named after its cell (`quad_switch`, `bias_mirror`) and placed by the script. The wiring is plain rectangles and vias: metal1 for gate rings and taps, horizontal metal2 tracks over the fingers for sources and drains, and vertical metal3 columns that join the tracks. `make layout` runs the scripts in batch and writes `build/layout/CELL.gds`.
+All six leaf cells are drawn, and `layout/doubal.tcl` places and wires them as one macro (section Macro below). Each cell is drawn by a short Magic script of its own (`layout/CELL.tcl`), with the drawing helpers (rectangles, vias, taps, pins, device placement) in `layout/draw.tcl`. Every transistor, resistor and MIM cap comes from the kit's own generators in Magic's sky130 Tcl (`sky130::sky130_fd_pr__nfet_01v8_draw` and its siblings), each drawn once into a small device cell named after its cell (`quad_switch`, `bias_mirror`) and placed by the script. The wiring is plain rectangles and vias: metal1 for gate rings and taps, horizontal metal2 tracks over the fingers for sources and drains, and vertical metal3 columns that join the tracks. `make layout` runs the scripts in batch and writes `build/layout/CELL.gds`.
 
 ![The six cells, placed roughly as in the macro's floorplan](cells_layout.png)
 
@@ -11,9 +11,9 @@ The picture is made by `make picture` (`layout/picture.py`, KLayout's Python mod
 | rf_input | 137.3 | 102.0 | 13995 | 12 MIM units, 2 resistors |
 | gm_pair | 39.3 | 49.8 | 1955 | 9 devices, 2 dummies |
 | quad | 43.3 | 31.3 | 1352 | 8 devices, 2 dummy loads |
-| if_buffer | 137.5 | 116.6 | 16032 | 10 MIM units, 4 resistors, 4 transistors |
-| lo_limiter | 57.0 | 43.6 | 2485 | 20 transistors, 2 MIM caps, 2 resistors |
-| bias | 52.3 | 82.9 | 4329 | 45 devices (34 resistor units), 2 RB dummies and 2 end dummies |
+| if_buffer | 137.5 | 116.6 | 16032 | 11 MIM units, 4 resistors, 16 transistors |
+| lo_limiter | 57.0 | 44.0 | 2508 | 30 transistors, 2 MIM caps, 2 resistors |
+| bias | 66.3 | 86.9 | 5754 | 44 devices (22 resistor units), RB dummies and end dummies |
 
 The MIM caps set the size of `rf_input` and `if_buffer`. The kit's generator draws one MIM device up to 30 um a side, so the 10 pF input caps are six units of 28.75 um and the 5 pF coupling caps four units of 24.9 um, and the schematics list the same units. The kit's generators also draw res_high_po only in the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um. The W 1 resistors of `bias` and `rf_input` are drawn by the 1.41 um generator at W 1, which it accepts, and the W 0.5 bias resistors of `if_buffer` became W 0.35 units with their length trimmed to keep the value (doc/failures/resistor-kit-widths.md).
 
@@ -40,7 +40,9 @@ Every size of gm_pair is a variable at the top of the script. A change of `bleed
 
 ## Bias
 
-The rows run from the bottom up. The W 1 resistors (RREP as ten units of L 9.65, RBUF as thirteen of L 9.85, RTL and RRE) stand in one row between two dummies. The five RB units follow as 5.73 um by 10.2 um units between two dummies, standing vertical like RL and RE, so that the gain's resistor ratio holds across the three cells. The NMOS row sits on a tap bar: the start-up devices MSN and MST on the left, then MN2, MN1 and MN2 with one finger of MN1 between two of MN2 on each side, then MREF, MNB and MRC. MRB has its own deep n-well with its body tied to its source. The PMOS mirror is one 30-finger row in one n-well, with its drain strips in the order MP4 1 4 3 4 2 4 5 4 2 4 3 4 1 4, which is symmetric about the middle. MPD and the start-up pull-up MSP share that n-well at its end. vbn, vbp, vcm and vbuf leave on metal3 at the left edge, which faces the core, and vdd and vss are at the right edge.
+The rows run from the bottom up. The W 1 resistors (RREP as ten units of L 9.65, RBUF as thirteen of L 9.85, RTL and RRE) stand in one row between two dummies. The five RB units follow as 5.73 um by 10.2 um units between two dummies, standing vertical like RL and RE, so that the gain's resistor ratio holds across the three cells. The NMOS row sits on a tap bar: the start-up devices MSN and MST on the left, then MN2, MN1 and MN2 with one finger of MN1 between two of MN2 on each side, then MREF, MNB and MRC. MRB has its own deep n-well with its body tied to its source. The PMOS mirror is one 30-finger row in one n-well, with its drain strips in the order MP4 1 4 3 4 2 4 5 4 2 4 3 4 1 4, which is symmetric about the middle. MPD and the start-up pull-up MSP share that n-well at its end. vbn, vbp, vcm and vbuf leave on metal3 at the left edge, which faces the core, and vdd, vss and `pd` are at the right edge.
+
+The power-down devices (the `pd` inverter, the pulls MDN, MDP and MDV, the kick switch MSS and the start-up node's pull-down MSD) sit with the start-up devices at the right end of their rows. MRB grew to W 30 and MP5 to W 160 for the stiff `vbuf`, and RBUF became five W 2.85 units, so the mirror row now holds 44 fingers with its drains still symmetric about the middle.
 
 ## rf_input
 
@@ -48,11 +50,13 @@ Each Cin is six MIM units in a 2 x 3 block. The two blocks are mirrored about th
 
 ## lo_limiter
 
-The two chains are mirrored about a vdd strap on the cell's axis. Their PMOS rows share one n-well along that axis and the NMOS rows lie outside it. The coupling caps and the LO pins are on the left, each RF (W 0.35, L 50) runs straight along the outer edge, and the output stages and the cross-coupled latch sit at the right edge, where `out_p` and `out_n` leave on metal2 at equal length for the quad's gate lines.
+The two chains are mirrored about a vdd strap on the cell's axis. Their PMOS rows share one n-well along that axis and the NMOS rows lie outside it. The coupling caps and the LO pins are on the left, each RF (W 0.35, L 50) runs straight along the outer edge, and the output stages and the cross-coupled latch sit at the right edge, where `out_p` and `out_n` leave on metal2 at equal length for the quad's gate lines. Each chain has a power-down column left of its first stage (header, footer, its own `pd_b` inverter and the pull device that parks it), mirrored like the rest, and `pd` leaves on the top edge, away from the LO inputs.
 
 ## if_buffer
 
 The bottom row holds the coupling caps C1 to C4 (p side) and C5 to C8 (n side) as mirrored 2 x 2 blocks, with CF between them as two anti-parallel halves, so that each load node carries one bottom plate. Above them each follower sits in its own deep n-well, the two wells mirrored. Inside each well a p-tap ring ties the p-well to the follower's source, and the n-well ring over the deep n-well's edge is on vdd. The sinks stand A B B A between the wells with a vss ring of their own, and the bias resistors (two series units a side) lie outside the wells. The deep n-well keeps at least 16 um to the cell's edge, against the 6.3 um of the kit's spacing rule, so a neighbour can't violate it. The junction of each p-well to its deep n-well (460.94 um2 and 96.24 um, measured on the GDS as deep n-well less n-well ring) is not extracted by Magic and stands in `spice/if_buffer_wells.spice`.
+
+The wake hold is drawn outside the bias resistors. The two transmission gates (pfet 8 um, nfet 4 um) are mirror images, each pfet in an n-well of its own tied to `vbuf`, and each reaches its follower gate bar by an equal metal2 stub and metal3 column. The logic (the `pd` inverter, the timer devices and the two inverters that make `hold_b` and `hold`) stands in four small columns on the n side, with the 1 pF timer cap CT above them, more than 30 um from the follower gates. `hold` and `hold_b` cross the cell on metal2 above the wells. The long timer sink MTN (L 4) pushes the column after it out by its extra length. `pd` enters on metal2 at the right edge beside `vbn` and `vbuf`.
 
 ## Ports
 
@@ -72,7 +76,7 @@ Every port is labelled in the top cell, with the schematic's names.
 | gm_pair | vbp | metal1 | bleeder gate bar |
 | gm_pair | out_p, out_n | metal3 | top of the output columns |
 | bias | vbn, vbp, vcm, vbuf | metal3 | left edge |
-| bias | vdd | metal3 | right edge |
+| bias | vdd, pd | metal3 | right edge |
 | bias | vss | metal1 | substrate ring, right edge |
 | rf_input | rf_p, rf_n | metal3 | bottom edge |
 | rf_input | gate_p, gate_n | metal2 | top edge |
@@ -81,10 +85,35 @@ Every port is labelled in the top cell, with the schematic's names.
 | lo_limiter | in_p, in_n | metal3 | left edge |
 | lo_limiter | out_p, out_n | metal2 | right edge |
 | lo_limiter | vdd, vss | metal2 | right edge, on the straps |
+| lo_limiter | pd | metal2 | top edge |
 | if_buffer | in_p, in_n | metal3 | bottom edge |
 | if_buffer | out_p, out_n | metal3 | top edge |
-| if_buffer | vdd, vbuf, vbn | metal2 | right edge |
+| if_buffer | vdd, vbuf, vbn, pd | metal2 | right edge |
 | if_buffer | vss | metal1 | ring |
+
+## Macro
+
+`layout/doubal.tcl` reads the six cells' GDS files, places them and draws the wires, the supply straps and the pins, and Magic writes the macro's GDS and its LEF abstract (`make macro`). There is no router: each connection is one entry that names its net, the two pins it joins and the steps between them, and every pin position is read from the placed cell's own label, so a cell that grows still connects.
+
+![The macro](macro_layout.png)
+
+The core runs up the middle: `rf_input` at the bottom with the RF pins on the bottom edge, `gm_pair`, `quad`, and `if_buffer` at the top with the IF pins on the top edge. The RF, gate, Gm, load and IF nets are mirrored about the core's vertical axis and each pair is equally long (gate 70.0 um, gm 13.8 um, mix 24.0 um). `lo_limiter` sits left of the quad with the LO pins on the left edge, so LO and RF never cross, and its two gate lines are 25.9 um each. `bias` sits right of the Gm pair, and `vbn`, `vbp`, `vcm` and `vbuf` leave its left edge and run up the right side. Signals use metal2 along x and metal3 along y. vdd and vss run as metal5 straps from each cell's supply pin to metal4 trunks right of the bias, and no metal4 lies over a cell, because the MIM caps reach their top plates from metal4. `pd` enters at the right edge into the bias on metal3, runs up the bias's right side to the followers, and crosses the gap between the quad and the followers on metal4 to the limiter's top edge, because `vbn` and `vbuf` cross the same gap on metal2. The deep n-wells keep at least 13.6 um to the macro's edge against the kit's 6.3 um, since the LEF carries no keep-out.
+
+The macro is 184.6 um by 316.6 um (58458 um2). Its pins, with positions from the lower-left corner:
+
+| Pin | Edge | Metal | x (um) | y (um) |
+|---|---|---|---|---|
+| rf_p | bottom | metal3 | 63.3 | 0.3 |
+| rf_n | bottom | metal3 | 103.9 | 0.3 |
+| lo_p | left | metal3 | 0.3 | 181.0 |
+| lo_n | left | metal3 | 0.3 | 162.6 |
+| if_p | top | metal3 | 60.8 | 316.2 |
+| if_n | top | metal3 | 106.4 | 316.2 |
+| vdd | right | metal5 | 183.0 | 175.8 |
+| vss | right | metal5 | 183.0 | 107.4 |
+| pd | right | metal3 | 183.5 | 177.4 |
+
+signoff/doubal_top.toml signs the macro off: DRC in KLayout and Magic, LVS of the whole macro against spice/doubal.spice over the six leaf netlists, the LEF check, and one row from bench/macro_gain.py, which runs conv's -40 dBm tone at tt on the macro's merged-finger extraction and on the cells' own extractions side by side in one transient. The planted fault `macro_lo_swap` (tests/faults/macro_lo_swap.patch) swaps the LO pins at the macro's edge, and LVS must refuse it. The project's extraction of the macro (`build/layout/doubal.spice`) flattens the top level through the six leaf netlists and merges the fingers as for a cell.
 
 ## Checks
 
