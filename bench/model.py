@@ -365,6 +365,7 @@ def report(folder, log, fits_only=False):
     note(f"load {resistance:.2f} ohm a side, pole {pole / 1e6:.1f} MHz; buffer {abs(buffer):.4f} at "
          f"{math.degrees(np.angle(buffer)):.2f} deg")
 
+    # The fits-only run also leaves out the model's level sweep, which only the two-tone plot reads
     if fits_only:
         gain_tran_db, duty, edge = None, NOMINAL_DUTY, NOMINAL_EDGE
         note(f"no transient: nominal LO duty {duty:.4f}, edge {1e12 * edge:.1f} ps")
@@ -378,7 +379,7 @@ def report(folder, log, fits_only=False):
         "GM_A1": gm_fit.coefficients[0], "GM_A3": gm_fit.coefficients[1], "GM_A5": gm_fit.coefficients[2],
         "LO_DUTY": duty, "LO_EDGE": edge, "LOAD_R": resistance, "LOAD_POLE": pole,
         "BUF_GAIN": abs(buffer), "BUF_PHASE_DEG": math.degrees(np.angle(buffer)),
-        "GAIN_DBM": GAIN_DBM, "TWO_TONE_DBM": TWO_TONE_DBM, "SWEEP": 1, "STEP": MODEL_STEP,
+        "GAIN_DBM": GAIN_DBM, "TWO_TONE_DBM": TWO_TONE_DBM, "SWEEP": 0 if fits_only else 1, "STEP": MODEL_STEP,
     }
     starting("the model in Icarus (one tone for gain, two tones for IIP3)")
     model = run_model(folder, parameters)
