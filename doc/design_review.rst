@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4 and E6 came from the same review of the plan and shaped the I/Q variant, which is now built. F2, F3 and G1 to G8 shaped the macro and its power-down, and J1 to J7 and K1 to K5 came from the review of the drawn cells and the I/Q variant and from the review of the plan's changes after it. J3 to J5 and K4 belong to the I/Q variant's LO path, which is not mended yet, and stand in signoff/pending under doubal_iq_layout. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
+The architecture was reviewed before design by reviewers who had no part in it, working from the requirements and the architecture alone. A second set of cases came from a later reading of the architecture and the specification, and a third (B1 to B3, C1, C2) from a review of the bleeder change, given the whole plan with the first cut's netlists and waveforms. M1 came from holding the model against a transistor two-tone run, and D1 from the review after the release. D2, E5 and G3 came from the review of the plan for the drawn cells, the I/Q variant and the macro, and F1, F4 and H1 to H4 from the reviews of the CI-budget landing and of the LO range and noise estimate. E1 to E4 and E6 came from the same review of the plan and shaped the I/Q variant, which is now built. F2, F3 and G1 to G8 shaped the macro and its power-down, and J1 to J7 and K1 to K5 came from the review of the drawn cells and the I/Q variant and from the review of the plan's changes after it. J3 to J5 and K4 belong to the I/Q variant's LO path and mismatch bench, which are not mended yet, and stand in signoff/pending under iq_lo_range, iq_lo_absent and iq_mismatch_outputs. Every finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. A fix whose part is not built yet is listed in signoff/pending under the key named here, with the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - Junctions placed in spice/doubal.spice, the level above ``if_buffer``, would leave the macro's LVS two devices short.
      - serious
      - spice/doubal.spice stays cells only. The junctions live in the simulation-only file of E5, which no compared netlist includes.
-     - The macro's LVS, once the macro is drawn (signoff/pending, doubal_top). Today a grep of spice/doubal.spice finds no diode.
+     - LVS of the whole macro in signoff/doubal_top.toml against spice/doubal.spice over the six leaf netlists, and bias_start at every corner with the junctions in.
    * - F1
      - The pending row ``signoff_schematic_include`` blamed signoff for dropping the kit's pw2dn cards from a schematic run, while its ``[spice] include`` key serves that need.
      - serious
@@ -192,11 +192,6 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious
      - ``vcm`` and ``vbuf`` are not driven in power-down. MP5 is sized as MP4 (W 160, 68 uA at ss_cold) with MRB and RBUF scaled so that ``vbuf`` keeps its level, and the wake hold of ``if_buffer`` ties the follower gates to ``vbuf`` (K1).
      - pd_lo at every corner (row pd_if_wake, at most 2 us) and pd_bias (row pd_wake, at most 1.5 us), both from the operating point with ``pd`` high.
-   * - G3
-     - The follower well junctions in spice/doubal.spice would leave the macro's LVS two devices short.
-     - serious
-     - The junctions stand in spice/if_buffer_wells.spice, which every bench with the followers includes. spice/doubal.spice holds cells only.
-     - LVS of the whole macro in signoff/doubal_top.toml against spice/doubal.spice over the six leaf netlists.
    * - G4
      - One power-down bench with the LO on through 2 us of power-down, a wake and three pulses would take about 3 minutes a corner, and 12 more for the fault.
      - serious

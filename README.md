@@ -4,7 +4,7 @@ Doubal is a double-balanced CMOS Gilbert-cell downconversion mixer IP for a 433.
 
 | Product | What it is | Top level | Configuration |
 |---|---|---|---|
-| `doubal` | the mixer, with a 423.22 MHz LO and one 10.7 MHz IF pair | spice/doubal.spice | signoff/doubal.toml |
+| `doubal` | the mixer, with a 423.22 MHz LO, one 10.7 MHz IF pair and a power-down input, drawn as one macro | spice/doubal.spice, layout/doubal.tcl | signoff/doubal.toml, signoff/doubal_top.toml |
 | `doubal_iq` | the I/Q pair, with a 25 % LO divided from a 846.44 MHz input and two IF pairs 90 degrees apart | spice/doubal_iq.spice | signoff/doubal_iq.toml |
 
 ## doubal
@@ -12,6 +12,8 @@ Doubal is a double-balanced CMOS Gilbert-cell downconversion mixer IP for a 433.
 Doubal is a double-balanced CMOS Gilbert-cell downconversion mixer for a 433.92 MHz ISM receiver in SKY130. A 423.22 MHz low-side LO brings the RF to a 10.7 MHz IF. The RF comes from a 200 ohm differential source, the LO arrives as a -5 dBm sine from 100 ohm differential, and the IF drives 1 kohm in parallel with 2 pF, differential. It runs from 1.71 to 1.89 V over -40 to 85 C and uses nfet_01v8 in the signal path.
 
 The RF is AC-coupled onto a resistively degenerated NMOS pair. A quad of NMOS switches commutates the pair's current into two res_high_po loads at the LO rate, and AC-coupled source followers in deep n-well buffer the load nodes. PMOS bleeders feed part of the pair's current into its drains, so that the quad and the loads carry only a designed current, set as the Vsg of a bleeder replica over a res_high_po, and the load drop stays near 0.5 V at every corner. An inverter-chain limiter squares the LO and drives the quad rail to rail with the crossing of its two outputs held high, near 0.9 vdd at tt, so that the quad switches hard and its source never starves the Gm drain. A constant-gm bias built on the same res_high_po as the loads sets every current.
+
+A power-down input `pd` (active high) turns every DC path off: the bias pulls its mirror gates to the rails and disarms its start-up, the limiter parks its two chains in opposite states, and the IF outputs float. When `pd` falls, the start-up kicks the bias from a supply that is already up, and a wake hold in `if_buffer` ties the follower gates to `vbuf` until a small timer has run down, so that the IF common mode does not wait for the 0.5 us coupling time constant. The six drawn cells are placed and wired as one macro by `layout/doubal.tcl`, which also writes its LEF abstract.
 
 ```
                       vdd
@@ -31,13 +33,14 @@ The RF is AC-coupled onto a resistively degenerated NMOS pair. A quad of NMOS sw
          +----+-----------------------+---------------+--+
          | bias (beta multiplier, start-up, replicas)    |
          +-----------------------------------------------+
+  pd --> bias, lo_limiter, if_buffer (power-down, active high)
 ```
 
 The datasheet for an integrator, with pins, electrical characteristics over the corners and the main curves of both products, is doc/datasheet.md.
 
 ## doubal_iq
 
-The I/Q pair reuses `bias`, `rf_input` and `gm_pair` unchanged and steers the one Gm pair through eight switches, one for each quarter of the LO period, so that each Gm drain always sees exactly one conducting switch. An unskewed limiter with a duty servo on each output squares the 846.44 MHz input, two latches divide it by two, and four skewed drivers make the 25 % pulses p0, p90, p180 and p270, which cross at 0.88 vdd or above. Each switch pair feeds 1.8 kohm loads with caps to vdd, and a buffer with its own resistor-set sinks drives each IF pair. The four new cells are schematics for now, and the plan draws them after the macro.
+The I/Q pair reuses `bias` (with its `pd` tied low), `rf_input` and `gm_pair` unchanged and steers the one Gm pair through eight switches, one for each quarter of the LO period, so that each Gm drain always sees exactly one conducting switch. An unskewed limiter with a duty servo on each output squares the 846.44 MHz input, two latches divide it by two, and four skewed drivers make the 25 % pulses p0, p90, p180 and p270, which cross at 0.88 vdd or above. Each switch pair feeds 1.8 kohm loads with caps to vdd, and a buffer with its own resistor-set sinks drives each IF pair. The four new cells are schematics for now, and the plan draws them after the macro.
 
 ```
                             4 x RL_iq, C to vdd
@@ -53,46 +56,71 @@ The I/Q pair reuses `bias`, `rf_input` and `gm_pair` unchanged and steers the on
 
 ### doubal
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 7336ed2 with an empty HOME (8 cores), whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS. All six cells are drawn, and every bench of the whole mixer simulates each of them from its extracted layout, with Magic's wiring capacitance. That netlist is the project's own extraction, in which the fingers of each device are merged back into one device of the schematic's W and nf (doc/extraction.md, where gain, NF and bias settling agree with signoff's own extraction within 0.008 dB, 0.012 dB and 0 us at tt, ss_hot and ss_cold). The p-well junctions of the followers, which Magic does not extract, are added from `spice/if_buffer_wells.spice` at the drawn wells' area and perimeter. The model rows come from the real-number SystemVerilog model, whose parameters the model bench fits at each corner from block runs on the same netlists. The noise figure is a frozen-phase estimate over 256 phases, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
+Every figure below comes from one `.ci/run` on a clean clone of commit 8cb8156 with an empty HOME, whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS. That run was pinned to cores 2 to 7, and the two runs of commit 790ec06 in section Running it printed the same figures. All six cells are drawn, and every bench of the whole mixer simulates each of them from its extracted layout, with Magic's wiring capacitance. That netlist is the project's own extraction, in which the fingers of each device are merged back into one device of the schematic's W and nf (doc/extraction.md). The p-well junctions of the followers, which Magic does not extract, are added from `spice/if_buffer_wells.spice` at the drawn wells' area and perimeter. The model rows come from the real-number SystemVerilog model, whose parameters the model bench fits at each corner from block runs on the same netlists. The noise figure is a frozen-phase estimate over 256 phases, because ngspice has no periodic noise analysis. A row that is missed at any corner stands in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Extracted cells | Bench |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, source EMF to IF load (dB) | at least 4 | 7.41 | 7.20 | 7.54 | 7.38 | all six | conv |
-| Supply power with the LO running (mW) | at most 12, tt | 9.13 | 6.29 | 12.14 | 13.56 | all six | conv |
-| DSB noise figure estimate (dB) | at most 14 (11 at tt, stretch) | 8.89 | 8.18 | 9.18 | 9.32 | all six | nf |
-| IF output offset sigma, 30 mismatch samples (mV) | at most 10 | 4.37 |  |  |  | all six | offset |
-| Bias settling after a 1 us supply ramp (us) | at most 2 | 1.49 | 1.85 | 1.47 | 1.23 | all but lo_limiter | bias_start |
-| Bias reference current, least of three starts (uA) | at least 1 | 25.3 | 16.9 | 37.1 | 37.3 | all but lo_limiter | bias_start |
-| LO limiter settling to full swing and 45 to 55 % duty (us) | at most 2 | 0.90 | 0.90 | 0.90 | 0.90 | lo_limiter, quad | lo_start |
-| Phase margin of the self-biased limiter stage (deg) | at least 60 | 87.6 | 83.5 | 82.7 | 92.5 | lo_limiter, quad | lo_loop |
-| Compression, gain at -40 dBm less gain at -18 dBm (dB) | at most 1 (own row) | 0.19 | 0.31 | 0.18 | 0.13 | all six | conv |
-| Least Gm drain margin above Vdsat, -40 dBm (V) | at least 0.1 (own row) | 0.408 | 0.396 | 0.153 | 0.387 | all six | conv |
-| LO settling in each of 30 mismatch samples (us) | at most 2 (own row) | 0.90 |  |  |  | lo_limiter, quad | lo_start |
-| IIP3 on the model, two tones 200 kHz apart (dBm) | at least -8 | 0.91 | -1.09 | 0.58 | 2.27 | model fitted on all six | model |
-| Model gain against the transistors (dB) | at most 0.5 | 0.25 | 0.23 | 0.16 | 0.28 | model and all six | model |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, source EMF to IF load (dB) | at least 4 | 7.39 | 7.18 | 7.52 | 7.35 | conv |
+| Supply power with the LO running (mW) | at most 12, tt | 9.37 | 6.45 | 12.42 | 13.89 | conv |
+| DSB noise figure estimate (dB) | at most 14 (11 at tt, stretch) | 8.91 | 8.22 | 9.17 | 9.32 | nf |
+| IF output offset sigma, 30 mismatch samples (mV) | at most 10 | 4.19 |  |  |  | offset |
+| Bias settling after a 1 us supply ramp (us) | at most 2 | 1.52 | 1.88 | 1.51 | 1.25 | bias_start |
+| Bias reference current, least of three starts (uA) | at least 1 | 25.3 | 16.9 | 37.1 | 37.3 | bias_start |
+| LO limiter settling to full swing and 45 to 55 % duty (us) | at most 2 | 0.90 | 0.90 | 0.90 | 0.90 | lo_start |
+| Phase margin of the self-biased limiter stage (deg) | at least 60 | 86.8 | 83.0 | 81.9 | 91.7 | lo_loop |
+| IIP3 on the model, two tones 200 kHz apart (dBm) | at least -8 | 0.91 | -1.09 | 0.58 | 2.27 | model |
+| Model gain against the transistors (dB) | at most 0.5 | 0.25 | 0.24 | 0.17 | 0.28 | model |
+| Compression, gain at -40 dBm less gain at -18 dBm (dB) | at most 1 (own) | 0.19 | 0.31 | 0.17 | 0.13 | conv |
+| Least Gm drain margin above Vdsat, -40 dBm (V) | at least 0.1 (own) | 0.407 | 0.399 | 0.154 | 0.386 | conv |
+| LO settling in each of 30 mismatch samples (us) | at most 2 (own) | 0.90 |  |  |  | lo_start |
+| Highest voltage of either quad gate over both RF levels (V) | at most 1.95 (own) | 1.879 | 1.830 | 1.794 | 1.947 | conv |
+| IIP3 on the model from the block fits alone (dBm) | at least -8 (own) | 0.90 | -1.09 | 0.58 | 2.27 | model_iip3 |
+| Bias currents within 5 % after `pd` falls from a long power-down (us) | at most 1.5 (own) | 0.76 | 1.00 | 0.77 | 0.57 | pd_bias |
+| The same after a 20 ns `pd` pulse (us) | at most 1.5 (own) | 0.16 | 0.24 | 0.16 | 0.12 | pd_bias |
+| The same after a 200 ns `pd` pulse (us) | at most 1.5 (own) | 0.32 | 0.35 | 0.39 | 0.27 | pd_bias |
+| The same after a 2 us `pd` pulse (us) | at most 1.5 (own) | 0.59 | 0.75 | 0.62 | 0.46 | pd_bias |
+| Supply current with `pd` high and the LO running (uA) | at most 1 at tt, 10 at ff_hot (own) | 0.014 |  |  | 4.28 | pd_lo |
+| LO at full swing and 45 to 55 % duty after `pd` falls (us) | at most 2 (own) | 0.033 | 0.043 | 0.033 | 0.026 | pd_lo |
+| IF common mode within 20 mV of final after `pd` falls (us) | at most 2 (own) | 0.82 | 1.05 | 0.83 | 0.65 | pd_lo |
 
-Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The rows gm_drain_margin, compression and lo_duty_mismatch are our own. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp. Bias settling meets its 2 us row, but misses the 1.5 us that the drawn bias aimed for at ss_cold (doc/failures/bias-settling-drawn.md).
+Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The rows marked own are the project's. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp. Bias settling meets its 2 us row, but misses the 1.5 us that the drawn bias aimed for at ss_cold (doc/failures/bias-settling-drawn.md). The quad gate peak at ff_hot is 3 mV inside its bound (doc/failures/lo-gate-overshoot-ff-hot.md). The planted faults were caught in the same run: `no_startup` (start-up gate tied to vss in the schematic and the layout of bias alike) fails bias_no_zero_state at tt, ss_cold and ss_hot (at ff_hot it reads 37.3 uA, since the ramp's displacement current starts the core there, and fails bias_settle instead), `re_short` (RE shorted in gm_pair) pulls model_iip3 to -14.0 to -11.3 dBm at every corner, and `startup_disarmed` (the kick switch's gate on `pd` in place of `pd_b`, in the schematic and the layout of bias) leaves pd_wake at 2.5 us, its whole window, at every corner.
 
 Design figures of the same run:
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Extracted cells |
-|---|---|---|---|---|---|
-| Quad gate crossing, fraction of vdd (conv) | 0.879 | 0.896 | 0.846 | 0.848 | all six |
-| Least quad current between LO edges, -40 dBm (mA, conv) | 0.479 | 0.439 | 0.635 | 0.555 | all six |
-| Least quad current between LO edges, -18 dBm (mA, conv) | 0.111 | 0.108 | 0.233 | 0.153 | all six |
-| Least Gm drain margin above Vdsat, -18 dBm (V, conv) | 0.305 | 0.302 | 0.050 | 0.275 | all six |
-| Sink headroom above Vdsat (V, conv) | 0.410 | 0.307 | 0.490 | 0.521 | all six |
-| Gm device gm/I (1/V, conv) | 16.6 | 20.6 | 12.8 | 13.7 | all six |
-| Bleeder current, each side (mA, bias_start) | 0.44 | 0.19 | 0.74 | 0.78 | all but lo_limiter |
-| Gm tail current (mA, bias_start) | 1.93 | 1.33 | 2.87 | 2.78 | all but lo_limiter |
-| Noise estimate without the front-end correction (dB, nf) | 10.74 | 10.06 | 10.95 | 11.28 | all six |
-| Noise estimate referred to Gc and to the transient gain (dB, nf) | 8.59 / 8.89 | 7.93 / 8.18 | 8.95 / 9.18 | 8.90 / 9.32 | all six |
-| Frozen-phase gain Gc beside the transient gain (dB, nf) | 7.70 / 7.41 | 7.45 / 7.20 | 7.77 / 7.54 | 7.79 / 7.38 | all six |
-| LO duty of out_p (%, lo_start) | 52.1 | 52.8 | 52.2 | 51.9 | lo_limiter, quad |
-| LO rise and fall, 10 to 90 % (ps, lo_start) | 64 / 49 | 74 / 53 | 73 / 59 | 63 / 50 | lo_limiter, quad |
-| Limiter supply current (mA, lo_start) | 0.77 | 0.70 | 0.71 | 0.98 | lo_limiter, quad |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Quad gate crossing, fraction of vdd (conv) | 0.885 | 0.898 | 0.858 | 0.863 |
+| Least voltage of the quad gates (V, conv) | -0.024 | -0.033 | -0.025 | -0.016 |
+| Least quad current between LO edges, -40 dBm (mA, conv) | 0.479 | 0.439 | 0.634 | 0.555 |
+| Least quad current between LO edges, -18 dBm (mA, conv) | 0.119 | 0.095 | 0.233 | 0.152 |
+| Least Gm drain margin above Vdsat, -18 dBm (V, conv) | 0.306 | 0.306 | 0.052 | 0.276 |
+| Sink headroom above Vdsat (V, conv) | 0.410 | 0.311 | 0.494 | 0.517 |
+| Gm device gm/I (1/V, conv) | 16.6 | 20.6 | 12.8 | 13.7 |
+| Bleeder current, each side (mA, bias_start) | 0.44 | 0.19 | 0.74 | 0.78 |
+| Gm tail current (mA, bias_start) | 1.93 | 1.33 | 2.87 | 2.78 |
+| IF common mode within 20 mV of its final value after the supply ramp (us, bias_start) | 1.58 | 1.92 | 1.58 | 1.32 |
+| Noise estimate without the front-end correction (dB, nf) | 10.75 | 10.09 | 10.95 | 11.28 |
+| Noise estimate referred to Gc and to the transient gain (dB, nf) | 8.61 / 8.91 | 7.98 / 8.22 | 8.95 / 9.17 | 8.90 / 9.32 |
+| Frozen-phase gain Gc beside the transient gain (dB, nf) | 7.68 / 7.39 | 7.43 / 7.19 | 7.75 / 7.52 | 7.77 / 7.35 |
+| LO duty of out_p and out_n (%, lo_start) | 52.24 / 52.22 | 52.64 / 52.69 | 52.26 / 52.26 | 52.01 / 51.97 |
+| LO rise and fall, 10 to 90 % (ps, lo_start) | 62 / 49 | 70 / 52 | 73 / 57 | 63 / 50 |
+| Limiter supply current (mA, lo_start) | 0.82 | 0.73 | 0.76 | 1.03 |
+| Supply current of the bias bench with `pd` high (nA, pd_bias) | 0.4 | 0.05 | 2.2 | 46 |
 
-The Gm drain margin under the -18 dBm tone at ss_hot (0.050 V) is still the thinnest figure of the mixer, and it stays positive with the bias drawn. At tt the Gm pair (with its bleeders) makes 68 %, the source 17 %, the quad and its loads 8 % and the followers 7 % of the output noise (nf). The planted fault `no_startup` (start-up gate tied to vss in the schematic and the layout of bias alike) fails bias_no_zero_state at every corner in the same run, and `re_short` (RE shorted in the schematic and the layout of gm_pair alike) pulls the model's IIP3 under -8 dBm at every corner.
+The Gm drain margin under the -18 dBm tone at ss_hot (0.052 V) is still the thinnest figure of the mixer, and it stays positive. At tt the Gm pair (with its bleeders) makes 68 % of the output noise, the source 17 %, the quad and its loads 9 % and the followers 7 % (nf). The IF common mode after a supply ramp at ss_cold settled within 10 mV only at 5.7 us before the wake hold, whose timer cap to vdd now also holds the follower gates through the ramp.
+
+With the LO absent and `pd` low, the supply reads 16.75 mW at tt and 23.46 mW at ff_hot (conv with `--at lo_emf=0` on the work tree of commit 8cb8156, and at ff_hot a copy of conv without its crossing measures), because the limiter rests at its trip points. The datasheet gives the power-down behaviour in full.
+
+The change against the run before it, the clean-clone CI run at a363c9e (whose figures equal those of 7b5e7eb and 7336ed2), at every corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Aim |
+|---|---|---|---|---|---|
+| Conversion gain, a363c9e to 8cb8156 (dB) | 7.41 to 7.39 | 7.20 to 7.18 | 7.54 to 7.52 | 7.38 to 7.35 | move under 0.05 |
+| DSB noise figure estimate (dB) | 8.89 to 8.91 | 8.18 to 8.22 | 9.18 to 9.17 | 9.32 to 9.32 | move under 0.1 |
+| LO duty of out_p (%) | 52.14 to 52.24 | 52.79 to 52.64 | 52.18 to 52.26 | 51.88 to 52.01 | move under 0.2 |
+| Bias settling (us) | 1.4925 to 1.5175 | 1.8525 to 1.8775 | 1.4725 to 1.5075 | 1.2275 to 1.2475 | move under 0.05 |
+
+The older figures of duty and settling are given to the digit that the run printed, from its logs as recorded when the limiter and the bias were changed. About 0.006 dB of each gain change comes from the settled start of conv's transients (section Running it), the rest from the stronger limiter output stage and the wake hold. The supply power at tt rose by 0.24 mW, 0.08 mW from the limiter and 0.15 mW from the stiff `vbuf`.
 
 Each drawn cell has its own configuration of kind analog, run in CI beside the whole mixer, on signoff's own extraction. All six pass DRC (the kit's KLayout deck and Magic's full rules) and LVS, and the planted layout fault `quad_gate_lo_phase` (one quad gate on the wrong LO phase) fails LVS. All six ended SIGNOFF PASS in the same `.ci/run`, which printed the figures below. doc/layout.md describes each layout.
 
@@ -100,38 +128,52 @@ Each drawn cell has its own configuration of kind analog, run in CI beside the w
 |---|---|---|---|---|---|---|---|
 | Quad transimpedance with lo_p high (ohm) | 1400 to 2200 (own row) | 1800 | 1991 | 1581 | 1587 | 1352 | signoff/quad.toml |
 | Gm pair Geff at 433.92 MHz (mS) | 4 to 8 (own row) | 5.48 | 5.39 | 5.62 | 5.63 | 1955 | signoff/gm_pair.toml |
-| Quad current that bias sets, one side (mA) | 0.4 to 0.9 (own row) | 0.573 | 0.530 | 0.740 | 0.644 | 4329 | signoff/bias.toml |
+| Quad current that bias sets, one side (mA) | 0.4 to 0.9 (own row) | 0.573 | 0.530 | 0.740 | 0.644 | 5754 | signoff/bias.toml |
 | rf_input gain, source EMF to the Gm gates at 433.92 MHz (dB) | -1 to 0 (own row) | -0.26 | -0.23 | -0.25 | -0.29 | 13995 | signoff/rf_input.toml |
-| Quad gate crossing that lo_limiter gives, fraction of vdd | 0.75 to 1 (own row) | 0.877 | 0.892 | 0.847 | 0.848 | 2485 | signoff/lo_limiter.toml |
-| if_buffer gain into its load at 10.7 MHz (dB) | -2.5 to -0.8 (own row) | -1.54 | -1.31 | -1.66 | -1.77 | 16032 | signoff/if_buffer.toml |
+| Quad gate crossing that lo_limiter gives, fraction of vdd | 0.75 to 1 (own row) | 0.889 | 0.895 | 0.857 | 0.867 | 2508 | signoff/lo_limiter.toml |
+| if_buffer gain into its load at 10.7 MHz (dB) | -2.5 to -0.8 (own row) | -1.56 | -1.33 | -1.68 | -1.79 | 16032 | signoff/if_buffer.toml |
 
-Outside CI, on the work tree of commit b6dc89a (7336ed2 changes only the lo_loop bench and documents after it), we ran:
-- `make lo_range` (doc/lo_range.md): lo_start, conv and nf at -15, -10, 0 and +5 dBm at the four corners. Every row holds over the whole range, and the quad gate crossing holds its 0.75 vdd target from -10 dBm up. At -15 dBm it falls to 0.705 vdd at ss_cold, which stays in signoff/pending.
-- `signoff sim signoff/doubal.toml lo_start --corner ss_cold` with its 30 mismatch samples: the nominal duty of out_p is 52.79 %, within the 47 to 53 % aimed for, but its sigma is 0.71 %, so the 55 % bound is 3.0 sigma away (doc/failures/lo-duty-crossing-trade.md, open in signoff/pending).
-- `make extraction_check` and `make nf_grid` (doc/extraction.md and doc/noise_estimate.md).
+Outside CI we ran, on the work tree of commit 8cb8156 with all six cells drawn:
+- `signoff sim signoff/doubal.toml lo_start --corner ss_cold --samples 30`: every sample settles by 0.92 us, and the duty of out_n (52.69 % nominal, sigma 0.74 %) is 3.1 sigma from the 55 % bound, which stays open in signoff/pending.
+- lo_start at -15 dBm (`--at lo_emf=0.1591`) at the four corners and conv at -15 dBm at ss_cold: the quad gates cross at 0.81 to 0.90 vdd in lo_start and 0.835 vdd in conv at ss_cold, so the crossing now holds its 0.75 vdd target over the whole LO range (it read 0.705 vdd at ss_cold before the limiter's output stage was made stronger).
+- lo_start and conv at ff, 1.71 V, 85 C (`bench/crossings.toml`): the crossing reads 0.806 and 0.813 vdd, where it read 0.723 vdd with only the core drawn (doc/crossings.md). The other crossings were not run again.
+- conv with the LO absent at tt and ff_hot (datasheet, section Power-down).
+- conv and the model bench's transient at the four corners with their old start (1.2 us of settling from the operating point) and the new one (both quad gates held high at the operating point, then 0.2 us): the gain moved by -0.0068, -0.0057, -0.0074 and -0.0060 dB in conv and by -0.0074, -0.0027, -0.0067 and -0.0076 dB in the model's transient at tt, ss_cold, ss_hot and ff_hot, and the model's IIP3 by under 0.001 dB. conv's comparison ran with bias, if_buffer and lo_limiter as schematics and the other three cells extracted.
 
-The crossings that the locked corners leave out were last run with only the core drawn (`make crossings`, doc/crossings.md). Every row held there, and the LO crossing target of 0.75 vdd was missed at ff, 1.71 V, 85 C (0.72 vdd), which stays in signoff/pending. They were not run again with the six cells drawn. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md), also run with only the core drawn, read IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners.
+The LO range (`make lo_range`, doc/lo_range.md) was last run in full on the limiter before its power-down switches, where every row held from -15 to +5 dBm. `make extraction_check` and `make nf_grid` (doc/extraction.md and doc/noise_estimate.md) were not run again. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md), run with only the core drawn, read IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners.
+
+### The doubal macro
+
+The macro, `layout/doubal.tcl`, places the six drawn cells as the plan's floorplan asks (RF at the bottom, IF at the top, the limiter on the left, supplies and `pd` on the right) and writes its GDS and LEF. signoff/doubal_top.toml ended SIGNOFF PASS in the same run: DRC (the kit's KLayout deck and Magic's full rules), LVS of the whole macro against spice/doubal.spice over the six leaf netlists (140 devices and 9 ports), the LEF check, and the rows below, at tt only, since the corners do not change the wiring and conv holds the gain at every corner. The planted fault `macro_lo_swap` (the LO pins swapped at the macro's edge) failed LVS as it must. doc/layout.md gives the floorplan and the pin map.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| Conversion gain of the macro's merged extraction, -40 dBm (dB) | at least 4 (own) | 7.38 | macro_gain |
+| The same less the gain of spice/doubal.spice over the cells' own extractions (dB) | -0.3 to 0.3 (own) | -0.013 | macro_gain |
+| Macro size (um) and area (um2) | | 184.6 x 316.6, 58458 | layout/doubal.tcl |
+
+![The macro](doc/macro_layout.png)
 
 ### doubal_iq
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 7b5e7eb with an empty HOME (8 cores), whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions, and the four new cells from their schematics with estimated wire loads. Every row is our own, since the specification names the variant as later work and locks none of its figures. The same run printed doubal's figures above unchanged to the last digit, and the later run at a363c9e printed both products' figures unchanged again.
+Every figure below comes from the same `.ci/run` at 8cb8156, whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions, and the four new cells from their schematics with estimated wire loads. The variant has no power-down of its own yet, so spice/doubal_iq.spice ties the `pd` of `bias` to vss. Every row is our own, since the specification names the variant as later work and locks none of its figures. Against the run at 7b5e7eb, the stiff `vbuf` of the bias raised the power at tt by 0.15 mW, and the other figures moved by at most 0.02 dB and 0.02 degrees, except the nominal image rejection, which is numerical noise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Conversion gain of the I channel, source EMF to its load, -40 dBm (dB) | at least 7 | 9.78 | 9.63 | 9.69 | 9.64 | iq_conv |
 | Conversion gain of the Q channel (dB) | at least 7 | 9.78 | 9.63 | 9.70 | 9.64 | iq_conv |
-| Gain mismatch between I and Q (dB) | at most 0.3 | 0.003 | 0.0003 | 0.002 | 0.004 | iq_conv |
-| Quadrature phase error (deg) | at most 2 | 0.012 | 0.013 | 0.020 | 0.001 | iq_conv |
-| Image rejection from the I and Q phasors (dB) | at least 30 | 73.7 | 78.8 | 73.3 | 71.7 | iq_conv |
+| Gain mismatch between I and Q (dB) | at most 0.3 | 0.003 | 0.0004 | 0.002 | 0.002 | iq_conv |
+| Quadrature phase error (deg) | at most 2 | 0.012 | 0.013 | 0.021 | 0.002 | iq_conv |
+| Image rejection from the I and Q phasors (dB) | at least 30 | 73.7 | 78.6 | 73.0 | 80.4 | iq_conv |
 | Image rejection left by the LO path and switches, least of 30 mismatch samples (dB) | at least 25 | 33.3 |  |  |  | iq_lo_settled |
 | Compression at -18 dBm against -40 dBm (dB) | at most 1 | 0.33 | 0.44 | 0.42 | 0.27 | iq_conv |
 | DSB noise figure estimate, I / Q (dB) | at most 11 | 8.93 / 8.92 | 8.23 / 8.21 | 9.23 / 9.20 | 9.30 / 9.31 | nf_iq |
 | LO path at full swing with its pulses in order, from a 1 us ramp (us) | at most 2 | 0.90 | 0.96 | 0.90 | 0.90 | iq_lo_start |
 | Duty servo overshoot after a kick, and the number of overshoots (%) | at most 10, one | 3.27, 1 | 2.29, 1 | 0.56, 0 | 1.97, 1 | iq_servo_step |
 | Lowest crossing of adjacent pulses (fraction of vdd) | at least 0.75 | 0.926 | 0.886 | 0.951 | 0.948 | iq_lo_settled |
-| Supply power with the LO running (mW) | at most 15, tt | 12.95 | 9.69 | 14.65 | 17.45 | iq_conv |
+| Supply power with the LO running (mW) | at most 15, tt | 13.10 | 9.79 | 14.86 | 17.67 | iq_conv |
 
-Power is limited at tt only. The nominal image rejection is set by the simulator's numerical noise. The planted fault `iq_p90_p270_swap`, which swaps the p90 and p270 gates on the gm_p side of `quad_iq`, dropped the Q gain to -27 to -33 dB and the image rejection to -0.1 dB at every corner in the same run, so image_rejection failed as it must. doc/datasheet.md gives the design figures of the run (clock duty, pulse widths, margins, buffer currents, noise shares). Outside CI, the LO path was run at the three crossings of the ranges (doc/crossings.md), and the noise estimate's phase grid was checked at tt (doc/noise_estimate.md).
+Power is limited at tt only. The nominal image rejection is set by the simulator's numerical noise. The planted fault `iq_p90_p270_swap`, which swaps the p90 and p270 gates on the gm_p side of `quad_iq`, dropped the Q gain to -26 to -33 dB and the image rejection to -0.17 to -0.07 dB at every corner in the same run, so image_rejection failed as it must. doc/datasheet.md gives the design figures of the run (clock duty, pulse widths, margins, buffer currents, noise shares). Outside CI, the LO path was run at the three crossings of the ranges (doc/crossings.md), and the noise estimate's phase grid was checked at tt (doc/noise_estimate.md).
 
 ## Tools
 
@@ -146,20 +188,23 @@ python3 -m pip install -r requirements.txt && make model && make bench BENCH=mod
 make check
 ```
 
-The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws and extracts the six cells with Magic, fits the model at tt from block runs on the extracted cells, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 4 minutes). The model bench writes a line with its elapsed time to its stderr as each of its runs starts (the block runs, the whole-mixer transient, the model in Icarus). signoff keeps it in `command.log` in the bench's run folder, beside `model_bench.log`, which holds the same lines with every fitted parameter. `make bench BENCH=conv CORNER=tt` runs the gain bench alone, and `make bench CONFIG=signoff/doubal_iq.toml BENCH=iq_conv CORNER=tt` the I/Q pair's. `make iq_cells` runs the cell benches of the I/Q variant at the four corners, outside CI. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/, prints the CPU minutes of each and prints signoff/pending. `.ci/run` then prints its own wall time and the CPU minutes of everything that it ran.
+The first line runs the model's self-checking testbench at its default parameters, then netlists every leaf cell from its schematic, draws and extracts the six cells with Magic, fits the model at tt from block runs on the extracted cells, runs it in Icarus and compares it with a transistor transient of the whole mixer (about 4 minutes). The model bench writes a line with its elapsed time to its stderr as each of its runs starts (the block runs, the whole-mixer transient, the model in Icarus). signoff keeps it in `command.log` in the bench's run folder, beside `model_bench.log`, which holds the same lines with every fitted parameter. `make bench BENCH=conv CORNER=tt` runs the gain bench alone, `make bench BENCH=pd_lo CORNER=ss_cold` the wake of the whole mixer, `make macro` draws, extracts and writes the LEF of the macro, and `make bench CONFIG=signoff/doubal_iq.toml BENCH=iq_conv CORNER=tt` the I/Q pair's. `make iq_cells` runs the cell benches of the I/Q variant at the four corners, outside CI. The second is the test command that CI runs through `.ci/run`: it builds everything, runs the unit tests, runs `signoff run` on every configuration in signoff/, prints the CPU minutes of each and prints signoff/pending. `.ci/run` then prints its own wall time and the CPU minutes of everything that it ran.
 
-On a clean clone of commit 7b5e7eb with 8 cores and an empty HOME, `.ci/run` printed:
+On a clean clone of commit 790ec06 with an empty HOME, pinned to cores 2 to 7 while the 2-core run below took cores 0 and 1, `.ci/run` printed:
 
 | Part | CPU minutes | Wall minutes | Line of the plan's CPU budget |
 |---|---|---|---|
-| signoff/doubal.toml with its two faults | 78.3 | 12.8 | 80 |
-| signoff/doubal_iq.toml with its fault | 37.1 | 5.5 | 45 |
-| the six cells' configurations (bias 0.2, gm_pair 0.2, if_buffer 0.3, lo_limiter 0.4, quad 0.2, rf_input 0.3) | 1.6 | 0.8 | 10 |
-| the whole of `.ci/run` (build, unit tests, model testbench included) | 118.9 | 20.8 | 140 without the macro |
+| signoff/doubal.toml with its three faults | @D8 | @D8W | 80 |
+| signoff/doubal_iq.toml with its fault | @Q8 | @Q8W | 45 |
+| signoff/doubal_top.toml, the macro, with its fault | @T8 | @T8W | 10 |
+| the six cells' configurations | @C8 | | 10 |
+| the whole of `.ci/run` (build, unit tests, model testbench included) | @A8 | @A8W | 150 |
 
-The last run, on a clean clone of a363c9e (a stricter source check in the noise bench, documents and the Makefile's targets outside CI), printed every figure of both products unchanged, with 68.8 CPU minutes for doubal (10.9 minutes wall), 37.0 for doubal_iq (5.4), 1.4 for the six cells and 108.5 in all (18.3 minutes wall). The CPU minutes of one circuit vary by about 15 % from run to run on this machine. Earlier clean-clone runs read 69.1 (7336ed2), 75.4 (6ace772) and 74.4 (e89b45c) CPU minutes for doubal with the same figures, so doubal's line of 80 is full, and the power-down rows still to come will need a lever of their own. Against the run at de8241c (58.4 CPU minutes for doubal, core drawn only), the four newly drawn cells add wiring capacitance and about 100 nodes of resistor and MIM units, which made each whole-mixer transient about 20 % slower, and the noise estimate runs 256 phases where it ran 64 (about 40 s more a corner).
+The same commit pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) printed @D2 CPU minutes for doubal (@D2W minutes wall), @Q2 for doubal_iq, @T2 for the macro, @C2 for the six cells and @A2 in all, @A2W minutes wall against CI's 120. Both runs printed the figures of the run at 8cb8156 quoted above, to the last digit; 790ec06 only takes the model's level sweep out of the fits-only bench, which no row reads.
 
-Most of doubal's minutes go to transients of the whole mixer and of the LO path: lo_start with its 34 runs (the four corners and 30 mismatch samples), the model bench at four corners and again under the RE-short fault, conv with its two RF levels, offset with its 30 samples, and nf. Most of doubal_iq's go to nf_iq (about 3 minutes a corner, two noise analyses at each of 256 phases), iq_lo_start (about 100 s a corner from the supply ramp), the 34 runs of iq_lo_settled (about 14 s each) and iq_conv (about 60 s a corner, and again at every corner under the fault).
+The run at 8cb8156 itself, on cores 2 to 7 beside its own 2-core run, took 79.3 CPU minutes for doubal, 28.9 for doubal_iq, 3.8 for the macro, 1.2 for the six cells and 116.4 in all (29.1 minutes wall). Its model_iip3 bench still ran the model's level sweep of the two-tone plot in Icarus, 116 s of its 130 s at each corner and again under `re_short`, which 790ec06 takes out. The CPU minutes of one circuit vary by about 15 % from run to run on this machine. The plan's line of 80 for doubal was full before the power-down rows (68.8 to 78.3 CPU minutes at 7336ed2 to a363c9e), and three levers paid for them: conv's and the model's transients start from a settled follower state (both quad gates held high at the operating point, then 0.2 us where 1.2 us settled the coupling, which moved the gain by under 0.008 dB at every corner, see above), and `re_short` aims at the short bench model_iip3 instead of rerunning the whole model bench with its transient at every corner. The power-down benches cost about 7 CPU minutes: pd_lo runs 2.8 us of the whole mixer at four corners (about 95 s each), pd_bias a few seconds a corner, and the fault `startup_disarmed` reruns pd_bias.
+
+Most of doubal's minutes now go to lo_start with its 34 runs (the four corners and 30 mismatch samples, about 40 s each), the model bench (about 160 s a corner, most of it the model's two-tone sweep in Icarus), nf (about 100 s a corner), offset with its 30 samples, conv and pd_lo. Most of doubal_iq's go to nf_iq (two noise analyses at each of 256 phases), iq_lo_start, the 34 runs of iq_lo_settled and iq_conv.
 
 ## Layout of the repository
 
@@ -169,7 +214,7 @@ Most of doubal's minutes go to transients of the whole mixer and of the LO path:
 | spice/ | `doubal.spice` and `doubal_iq.spice`, the hand-written top levels, and `if_buffer_wells.spice` and `if_buffer_iq_wells.spice`, the followers' well junctions that the benches add for simulation only |
 | bench/ | ngspice testbenches, the noise figure and model benches with their estimator and fits, and the configurations of the runs outside CI |
 | model/ | the real-number SystemVerilog model and its self-checking testbench |
-| layout/ | one Magic script a cell with the shared drawing helpers, the project's own extraction (a flat Magic extraction and the script that merges its fingers), and the script for the cells' picture |
-| signoff/ | the sign-off configurations (the mixer, the I/Q pair, and each drawn cell), the locked limits and the pending list |
+| layout/ | one Magic script a cell with the shared drawing helpers, the macro's placement and wiring script (`doubal.tcl`), the project's own extraction (a flat Magic extraction and the script that merges its fingers), and the script for the pictures |
+| signoff/ | the sign-off configurations (the mixer, the macro, the I/Q pair, and each drawn cell), the locked limits and the pending list |
 | tests/ | unit tests, our own inputs in tests/cases/, patches of planted faults in tests/faults/ |
-| doc/ | datasheet and its plots (with their script), design review, noise estimate method, layout of the six cells and its picture, cell extraction, crossings, LO range and two-tone records, and notes on design failures |
+| doc/ | datasheet and its plots (with their script), design review, noise estimate method, layout of the cells and the macro with their pictures, cell extraction, crossings, LO range and two-tone records, and notes on design failures |

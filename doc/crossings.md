@@ -28,7 +28,7 @@ which calls `signoff sim bench/crossings.toml BENCH --corner C` for bias_start, 
 | LO duty of out_p (%, lo_start) | 45 to 55 | 51.2 | 52.2 | 53.2 |
 | Limiter phase margin (deg, lo_loop) | at least 60 | 92.7 | 86.2 | 89.5 |
 
-Every row of the specification holds at the three crossings. The one miss is a design target, not a row: at ff_low_hot the quad gates cross at 0.723 vdd (0.740 in lo_start), under the 0.75 vdd that the plan asks of the limiter. Fast NMOS pull-downs against a low supply lower the crossing, and the skew of the last stage does not make up for it. The Gm drain keeps 0.31 V above Vdsat there, so the target's purpose still holds. It stays listed in signoff/pending as `lo_crossing_ff_low_hot`.
+Every row of the specification holds at the three crossings. The one miss is a design target, not a row: at ff_low_hot the quad gates cross at 0.723 vdd (0.740 in lo_start), under the 0.75 vdd that the plan asks of the limiter. Fast NMOS pull-downs against a low supply lower the crossing, and the skew of the last stage does not make up for it. The Gm drain keeps 0.31 V above Vdsat there, so the target's purpose still holds. It stood in signoff/pending as `lo_crossing_ff_low_hot` until the limiter's output stage was made stronger (MP4 96 um, MN4 12 um) with its power-down switches. On that limiter, with all six cells drawn and extracted, `signoff sim bench/crossings.toml lo_start --corner ff_low_hot` and `conv --corner ff_low_hot` (work tree of commit 8cb8156) read a crossing of 0.806 vdd in lo_start and 0.813 vdd in conv, with 6.94 dB of gain, 9.41 mW, a Gm drain margin of 0.31 V, the LO settled at 0.90 us and the quad gates peaking at 1.77 V, so the row left the list. The other benches and crossings were not run again.
 
 The quad current at ff_low_hot is the least of the four corners and crossings, because the bleed takes most of the fast, hot Gm current while the quad current follows the bleeder diode's Vsg, which is lowest there.
 

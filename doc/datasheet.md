@@ -1,6 +1,6 @@
 # Doubal: double-balanced CMOS downconversion mixer, SKY130
 
-Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz low-side LO. It is a Gilbert cell carried over to 1.8 V NMOS: a resistively degenerated Gm pair, an NMOS switching quad with res_high_po loads, an inverter-chain LO limiter that drives the quad rail to rail, AC-coupled source followers in deep n-well at the IF behind 1 pF across the load nodes, and a constant-gm bias with its start-up. The IP draws 9.1 mW at the typical corner, gives 7.2 to 7.5 dB of conversion gain from the source EMF over process, supply and temperature, and has a DSB noise figure estimate of 8.2 to 9.3 dB from 200 ohm. All six cells are drawn, and every figure below is simulated on their extracted layouts. The I/Q pair `doubal_iq`, which shares the front end, has its own section at the end.
+Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz low-side LO. It is a Gilbert cell carried over to 1.8 V NMOS: a resistively degenerated Gm pair, an NMOS switching quad with res_high_po loads, an inverter-chain LO limiter that drives the quad rail to rail, AC-coupled source followers in deep n-well at the IF behind 1 pF across the load nodes, and a constant-gm bias with its start-up. The IP draws 9.4 mW at the typical corner, gives 7.2 to 7.5 dB of conversion gain from the source EMF over process, supply and temperature, and has a DSB noise figure estimate of 8.2 to 9.3 dB from 200 ohm. A power-down input turns it off to 14 nA at tt, and it is back within 2 us of waking. All six cells are drawn and placed as one 184.6 um by 316.6 um macro, and every figure below is simulated on their extracted layouts. The I/Q pair `doubal_iq`, which shares the front end, has its own section at the end.
 
 ## Block diagram
 
@@ -28,8 +28,9 @@ Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz 
 
 | Pin | Direction | Function | Notes |
 |---|---|---|---|
-| vdd | supply | 1.71 to 1.89 V | 9.1 mW at tt with the LO running |
+| vdd | supply | 1.71 to 1.89 V | 9.4 mW at tt with the LO running |
 | vss | ground | substrate and ground | |
+| pd | input | power-down, active high | CMOS level in the vdd domain. High turns every current off (14 nA at tt, 4.3 uA at ff_hot); after it falls the LO and the IF common mode are back within 2 us (section Power-down). Tie to vss if unused. |
 | rf_p, rf_n | input | RF, differential | AC-coupled by 10 pF MIM caps; the gates sit at vcm behind 20 kohm. Not matched: the input is high impedance and the gain is taken from the EMF of a 200 ohm differential source. |
 | lo_p, lo_n | input | LO, differential | -5 dBm from 100 ohm differential at 423.22 MHz (0.503 V peak EMF), -15 to +5 dBm. AC-coupled into a self-biased first inverter. |
 | if_p, if_n | output | IF, differential | Source followers. The DC level is 0.42 V (ss_cold) to 0.73 V (ff_hot), 0.56 V at tt. Specified into 1 kohm in parallel with 2 pF, differential, with no DC path. |
@@ -45,33 +46,53 @@ Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz 
 | LO level, available from 100 ohm differential | -15 | -5 | +5 | dBm |
 | IF load, differential | | 1 kohm in parallel with 2 pF | | |
 
-The LO range is the one over which every row that was run holds at the four locked corners. It comes from the LO range run (doc/lo_range.md), which ran lo_start, conv and nf at -15, -10, 0 and +5 dBm at each corner, with all six cells drawn and extracted (work tree of commit b6dc89a). Gain, power at tt, the noise figure estimate, LO settling, the Gm drain margin and compression hold over the whole range. The quad gate crossing holds its 0.75 vdd design target from -10 dBm up. At -15 dBm it falls to 0.705 vdd at ss_cold, where the rows still hold but the quad switches more softly, so -10 dBm or more is the recommended level. The offset and the model were run at -5 dBm only.
+The LO range is the one over which every row that was run holds at the four locked corners. It comes from the LO range run (doc/lo_range.md), which ran lo_start, conv and nf at -15, -10, 0 and +5 dBm at each corner with all six cells drawn and extracted, on the limiter before its power-down switches (work tree of commit b6dc89a). Gain, power at tt, the noise figure estimate, LO settling, the Gm drain margin and compression held over the whole range. The limiter with its power-down switches and stronger output stage was run again at -15 dBm (work tree of commit 8cb8156): lo_start reads a quad gate crossing of 0.81 to 0.90 vdd and a duty of 51.7 to 52.9 % at the four corners, and conv at ss_cold reads 7.19 dB of gain and a crossing of 0.835 vdd, so the crossing now holds its 0.75 vdd design target at -15 dBm. At -20 dBm, below the range, the duty at ss_cold reaches 62.8 % and lo_start no longer settles (doc/failures/lo-weak-input-duty.md). The offset and the model were run at -5 dBm only.
 
-The supply with the LO absent is higher than with it running: with no LO the limiter rests at its trip points. The design review recorded 11.4 mW at tt and 21.1 mW at ff_hot for the release (F3 of the review). That run was not repeated with the drawn limiter.
+The supply with the LO absent is higher than with it running, because the limiter then rests at its trip points (section Power-down).
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and caps high), ss_hot (ss, 1.71 V, 85 C, resistors low, caps high) and ff_hot (ff, 1.89 V, 85 C, resistors and caps low). Typ is tt. Unless the Source column says otherwise, every figure comes from one `.ci/run` on a clean clone of commit 7336ed2, whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS, with all six cells simulated from their extracted layouts (Magic, capacitance only, fingers merged back into the schematic's devices, doc/extraction.md). Each row gives the bench that printed it.
+Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, resistors and caps high), ss_hot (ss, 1.71 V, 85 C, resistors low, caps high) and ff_hot (ff, 1.89 V, 85 C, resistors and caps low). Typ is tt. Unless the Source column says otherwise, every figure comes from one `.ci/run` on a clean clone of commit 8cb8156, whose `signoff run signoff/doubal.toml` ended SIGNOFF PASS, with all six cells simulated from their extracted layouts (Magic, capacitance only, fingers merged back into the schematic's devices, doc/extraction.md). Each row gives the bench that printed it.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, source EMF to IF load, -40 dBm | 7.20 | 7.41 | 7.54 | dB | at least 4 | extracted, conv |
-| DSB noise figure estimate from 200 ohm | 8.18 | 8.89 | 9.32 | dB | at most 14 (11 at tt) | extracted, nf (estimate) |
+| Conversion gain, source EMF to IF load, -40 dBm | 7.18 | 7.39 | 7.52 | dB | at least 4 | extracted, conv |
+| DSB noise figure estimate from 200 ohm | 8.22 | 8.91 | 9.32 | dB | at most 14 (11 at tt) | extracted, nf (estimate) |
 | IIP3, each of two tones 200 kHz apart, available from 200 ohm | -1.09 | 0.91 | 2.27 | dBm | at least -8 | model, model bench |
 | IIP3 on transistors at tt, two tones at -30 and -36 dBm | | -1.3 | | dBm | | core extracted, other cells schematic, two_tone bench at ed8d268 |
-| Model gain against the transistors, magnitude | 0.16 | 0.25 | 0.28 | dB | at most 0.5 | model and extracted, model bench |
+| Model gain against the transistors, magnitude | 0.17 | 0.25 | 0.28 | dB | at most 0.5 | model and extracted, model bench |
 | Gain compression at -18 dBm available | 0.13 | 0.19 | 0.31 | dB | at most 1 (own) | extracted, conv |
-| Supply power with the LO running | 6.29 | 9.13 | 13.56 | mW | at most 12 at tt | extracted, conv |
-| IF output offset, sigma of 30 mismatch samples, tt | | 4.37 | | mV | at most 10 | extracted, offset |
-| Bias settling after a 1 us supply ramp | 1.23 | 1.49 | 1.85 | us | at most 2 | extracted, bias_start |
+| Supply power with the LO running | 6.45 | 9.37 | 13.89 | mW | at most 12 at tt | extracted, conv |
+| IF output offset, sigma of 30 mismatch samples, tt | | 4.19 | | mV | at most 10 | extracted, offset |
+| Bias settling after a 1 us supply ramp | 1.25 | 1.52 | 1.88 | us | at most 2 | extracted, bias_start |
 | Bias reference current, least of three starts | 16.9 | 25.3 | 37.3 | uA | at least 1 | extracted, bias_start |
+| IF common mode within 20 mV of final after a 1 us supply ramp | 1.32 | 1.58 | 1.92 | us | | extracted, bias_start |
 | LO limiter settling to full swing and 45 to 55 % duty | 0.90 | 0.90 | 0.90 | us | at most 2 | extracted, lo_start |
-| LO duty at the quad gates (out_p) | 51.9 | 52.1 | 52.8 | % | 45 to 55 | extracted, lo_start |
-| Phase margin of the self-biased limiter stage | 82.7 | 87.6 | 92.5 | deg | at least 60 | extracted, lo_loop |
-| Quad gate crossing, fraction of vdd | 0.85 | 0.88 | 0.90 | | 0.75 (target) | extracted, conv |
-| Least Gm drain margin above Vdsat, -40 dBm | 0.153 | 0.408 | 0.408 | V | at least 0.1 (own) | extracted, conv |
+| LO duty at the quad gates (out_p) | 52.0 | 52.2 | 52.6 | % | 45 to 55 | extracted, lo_start |
+| Phase margin of the self-biased limiter stage | 81.9 | 86.8 | 91.7 | deg | at least 60 | extracted, lo_loop |
+| Quad gate crossing, fraction of vdd | 0.86 | 0.89 | 0.90 | | 0.75 (target) | extracted, conv |
+| Highest voltage of either quad gate | 1.79 | 1.88 | 1.95 | V | at most 1.95 (own) | extracted, conv |
+| Least Gm drain margin above Vdsat, -40 dBm | 0.154 | 0.407 | 0.407 | V | at least 0.1 (own) | extracted, conv |
 
-Power is limited at tt only, and the ff_hot figure (13.56 mW) is no miss. The drawn limiter draws about 0.13 mA more than its schematic did at tt (its own crossing bench, run on both netlists while it was drawn), from its wiring, which is most of the 0.2 mW that the tt power rose by against the release. At the three crossings of the ranges that the locked corners leave out (doc/crossings.md, run with only the core drawn) every row held, and the quad gates crossed at 0.72 vdd at ff, 1.71 V, 85 C, under the 0.75 vdd design target. The crossings were not run again with the six cells drawn.
+Power is limited at tt only, and the ff_hot figure (13.89 mW) is no miss. The highest quad gate voltage is 1.879 V at tt (vdd 1.80 V), 1.830 V at ss_cold, 1.794 V at ss_hot and 1.947 V at ff_hot (vdd 1.89 V), where the Gm drain's kick through the quad's gate capacitance lifts the high gate on each LO edge. The limiter's output stage (MP4 96 um, MN4 12 um) holds it 3 mV inside the 1.95 V to which the kit's 1.8 V models hold (doc/failures/lo-gate-overshoot-ff-hot.md). The least gate voltage is -16 to -33 mV. At the crossing of the ranges at ff, 1.71 V and 85 C, conv reads 6.94 dB and a crossing of 0.81 vdd (doc/crossings.md). The other two crossings were last run with only the core drawn, where every row held.
+
+## Power-down
+
+`pd` high turns every DC path of the mixer off, so a duty-cycled receiver can turn it off between its listening windows. `bias` pulls its NMOS mirror gates to vss and its PMOS mirror gate to vdd, so the Gm tail, the bleeders, the quad and the followers carry no current, and its start-up is disarmed with no current of its own. `lo_limiter` cuts the DC path of each self-biased first stage and parks its two chains in opposite states, so the output latch agrees with the stages that drive it and nothing toggles with the LO still running. The IF outputs float.
+
+When `pd` falls, the start-up kicks the bias out of its zero state from a supply that is already up, and the limiter restarts within a few tens of nanoseconds. The follower gates are the slow part: they refill through 100 kohm onto their 5 pF coupling caps, and the load nodes fall by about 0.5 V as the Gm tail comes up and drag them further. So `if_buffer` holds each follower gate at `vbuf` through a transmission gate while `pd` is high and until a small timer has run down after it falls (0.75 us at ff_hot to 1.65 us at ss_cold), and `bias` drives `vbuf` hard enough (68 uA at ss_cold) to refill the gates. The IF common mode is within 20 mV of its final value during the hold itself, once `vbuf` and the load nodes have settled. The timer's cap is tied to vdd, so the hold also acts after a supply ramp.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot | Unit | Limit (own) | Source |
+|---|---|---|---|---|---|---|---|
+| Supply current with `pd` high and the LO running (transient average) | 0.014 | 0.000 | 0.032 | 4.28 | uA | at most 1 at tt, 10 at ff_hot | extracted, pd_lo |
+| LO at full swing and 45 to 55 % duty, from `pd` falling | 0.033 | 0.043 | 0.033 | 0.026 | us | at most 2 | extracted, pd_lo |
+| IF common mode within 20 mV of its final value, from `pd` falling | 0.82 | 1.05 | 0.83 | 0.65 | us | at most 2 | extracted, pd_lo |
+| Every bias current within 5 % of final, from `pd` falling after a long power-down | 0.76 | 1.00 | 0.77 | 0.57 | us | at most 1.5 | extracted, pd_bias |
+| The same after a `pd` pulse of 20 ns / 200 ns / 2 us | 0.16 / 0.32 / 0.59 | 0.24 / 0.35 / 0.75 | 0.16 / 0.39 / 0.62 | 0.12 / 0.27 / 0.46 | us | at most 1.5 | extracted, pd_bias |
+
+Both benches start from the operating point with `pd` high, which is the state after a long power-down, and read the supply current as a transient average, because an operating point can land in a false state. At ss_cold the current is under the simulator's resolution (it reads -0.8 nA). Most of the current at ff_hot is the leakage of the limiter's output PMOS that is off with the whole supply across it (doc/failures/lo-pd-leakage-ff-hot.md). While the hold charges the follower gates, the coupling caps kick the load nodes above vdd for about 0.1 us (1.93 V at ff_hot on schematic cells), and `vbuf` overshoots to 1.76 V at ss_hot (vdd 1.71 V, pd_bias), both within the 1.95 V of the kit's models.
+
+With the LO absent and `pd` low the limiter rests at its trip points, and the supply rises above its figure with the LO running: 16.75 mW at tt and 23.46 mW at ff_hot on the drawn cells (conv with `--at lo_emf=0` on the work tree of commit 8cb8156, and at ff_hot a copy of conv without its crossing measures, since there is no crossing to measure). A receiver should hold `pd` high until its LO runs.
 
 ## What changed from the bipolar Gilbert cell
 
@@ -79,7 +100,7 @@ Power is limited at tt only, and the ff_hot figure (13.56 mW) is no miss. The dr
 
 **Transconductance law.** A bipolar pair follows tanh(v/2Vt) and is linearised by emitter degeneration. The MOS pair at L 0.25 um is partly velocity saturated and runs near gm/I of 16 /V at tt (20.5 at ss_cold, where constant-gm bias pushes it toward weak inversion). Degeneration by 100 ohm a leg ((gm + gmb) RE near 1.8) sets Geff near 5.5 mS at every corner and makes the pair's IIP3 the model's -1.1 to +2.4 dBm.
 
-**Hard switching.** A bipolar quad switches over a few Vt. A MOS quad needs a large differential gate swing to steer fully, and while it is part-way the switching pair adds its noise to the IF. The limiter therefore drives the quad rail to rail with 49 to 74 ps edges and its two outputs crossing high (0.84 to 0.90 vdd), so the steering of the quad takes 15 to 17 ps of each half period (model bench) and its noise share stays at 8 to 10 % of the output noise (nf).
+**Hard switching.** A bipolar quad switches over a few Vt. A MOS quad needs a large differential gate swing to steer fully, and while it is part-way the switching pair adds its noise to the IF. The limiter therefore drives the quad rail to rail with 49 to 74 ps edges and its two outputs crossing high (0.86 to 0.90 vdd), so the steering of the quad takes 15 to 17 ps of each half period (model bench) and its noise share stays at 8 to 10 % of the output noise (nf).
 
 **Bleeders and a designed quad current.** The pair's 2 mA would drop too much across 900 ohm loads. PMOS bleeders feed part of it straight into the Gm drains, and the quad carries a designed current set as 16 Vsg of a bleeder replica over a res_high_po (0.53 mA at tt, 0.48 to 0.68 mA over the corners, model bench). The bleed is the rest of the tail current, least at ss_cold (0.19 mA each side) where the tail is least, so the quad never runs dry under a -18 dBm tone (least quad current 0.12 to 0.24 mA between LO edges, compression bench).
 
@@ -89,7 +110,7 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. The 
 
 ## Real-number model
 
-model/doubal.sv is a SystemVerilog real-number model of the mixer, run by Icarus Verilog. The model bench (`bench/model.py`) builds its parameters at each corner from block runs on the same netlists as the other benches, and compares its gain with its own transistor transient:
+model/doubal.sv is a SystemVerilog real-number model of the mixer, run by Icarus Verilog. The model bench (`bench/model.py`) builds its parameters at each corner from block runs on the same netlists as the other benches, and compares its gain with its own transistor transient. The figures below are from the `.ci/run` at 8cb8156:
 
 | Parameter | From | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -97,19 +118,19 @@ model/doubal.sv is a SystemVerilog real-number model of the mixer, run by Icarus
 | Gm fit a1 (mS) | DC sweep of gm_pair into the held quad and RL | 5.33 | 4.74 | 5.98 | 6.06 |
 | Gm fit a3 (mA/V^3) | same | -3.85 | -5.37 | -4.52 | -3.22 |
 | Gm fit a5 (mA/V^5) | same | -17.8 | -23.2 | -68.3 | -22.7 |
-| Quad steering edge (ps) and duty | whole-mixer transient | 16.1, 0.500 | 16.1, 0.500 | 16.4, 0.500 | 15.5, 0.500 |
-| RL (ohm a side) and its pole (MHz) | ac of the held quad with if_buffer | 892, 74 | 992, 60 | 781, 76 | 777, 94 |
-| Buffer gain at 10.7 MHz | same run | 0.838 | 0.827 | 0.855 | 0.847 |
-| Model gain (dB) | Icarus, one tone at -40 dBm | 7.66 | 7.44 | 7.71 | 7.66 |
-| Transistor gain (dB) | whole-mixer transient | 7.42 | 7.21 | 7.54 | 7.38 |
+| Quad steering edge (ps) and duty | whole-mixer transient | 16.6, 0.500 | 15.2, 0.500 | 17.5, 0.500 | 16.9, 0.500 |
+| RL (ohm a side) and its pole (MHz) | ac of the held quad with if_buffer | 892, 73 | 992, 59 | 781, 76 | 777, 93 |
+| Buffer gain at 10.7 MHz | same run | 0.836 | 0.826 | 0.853 | 0.845 |
+| Model gain (dB) | Icarus, one tone at -40 dBm | 7.64 | 7.42 | 7.69 | 7.64 |
+| Transistor gain (dB) | whole-mixer transient | 7.39 | 7.18 | 7.52 | 7.35 |
 
-The fit is an odd fifth-order polynomial over +/-53 mV, 1.1 times the peak gate voltage of the two -34 dBm tones, and its rms misfit is under 1e-5 % of full scale at every corner. The load pole sits near 60 to 94 MHz because CF (1 pF across the load nodes) is part of the load. The model reads 0.16 to 0.28 dB more gain than the transistors, because it leaves out the RF current that the quad's source node draws at 433.92 MHz and the charge that moves at each LO crossing (the frozen-phase gain of the nf bench stands 0.2 to 0.4 dB above the transient gain for the same reason).
+The fit is an odd fifth-order polynomial over +/-53 mV, 1.1 times the peak gate voltage of the two -34 dBm tones, and its rms misfit is under 1e-5 % of full scale at every corner. The load pole sits near 60 to 94 MHz because CF (1 pF across the load nodes) is part of the load. The model reads 0.17 to 0.28 dB more gain than the transistors, because it leaves out the RF current that the quad's source node draws at 433.92 MHz and the charge that moves at each LO crossing (the frozen-phase gain of the nf bench stands 0.2 to 0.4 dB above the transient gain for the same reason).
 
 The model's IIP3 (+0.9 dBm at tt) is about 2.2 dB better than the transistors' (-1.3 dBm at tt, two_tone bench with only the core drawn, doc/two_tone.md). The model's only nonlinearity is the Gm pair's DC law. On transistors the quad's source node adds a term at the RF, and the followers add one because they drive the LO+RF sum product at 857 MHz into the 2 pF of the load. CF takes most of the second term away, which moved the transistor IIP3 from -3.4 to -1.3 dBm. doc/failures/model-iip3-gap.md gives the runs that split the terms. Both figures are well above the -8 dBm limit.
 
 ## Plots
 
-The plots are made by `make plots` (doc/plots.py) from the outputs of the `.ci/run` at 7336ed2 named above, copied into build/signoff/doubal.
+The plots are made by `make plots` (doc/plots.py) from the outputs of the `.ci/run` at 8cb8156 named above (`python3 doc/plots.py CLONE/build/signoff/doubal doc CLONE/build/signoff/doubal_iq` on that run's clone).
 
 ![IF spectrum at tt](if_spectrum.png)
 
@@ -123,24 +144,40 @@ The plots are made by `make plots` (doc/plots.py) from the outputs of the `.ci/r
 
 ## Layout
 
-All six cells are drawn with the PDK's device generators in Magic, one script a cell (doc/layout.md). Each passes DRC (KLayout and Magic) and LVS in its own configuration, and every whole-mixer bench simulates all six extracted. The cells are not yet placed and wired as one macro.
+All six cells are drawn with the PDK's device generators in Magic, one script a cell, and `layout/doubal.tcl` places and wires them as one macro with its LEF abstract (doc/layout.md). Each cell passes DRC (KLayout and Magic) and LVS in its own configuration, every whole-mixer bench simulates all six extracted, and the macro passes DRC, LVS against spice/doubal.spice and the LEF check in signoff/doubal_top.toml.
+
+The macro is 184.6 um by 316.6 um (58458 um2), with the RF pins on the bottom edge, the IF pins on the top edge, the LO pins on the left edge and vdd, vss and `pd` on the right edge:
+
+| Pin | Edge | Metal | x (um) | y (um) |
+|---|---|---|---|---|
+| rf_p | bottom | metal3 | 63.3 | 0.3 |
+| rf_n | bottom | metal3 | 103.9 | 0.3 |
+| lo_p | left | metal3 | 0.3 | 181.0 |
+| lo_n | left | metal3 | 0.3 | 162.6 |
+| if_p | top | metal3 | 60.8 | 316.2 |
+| if_n | top | metal3 | 106.4 | 316.2 |
+| vdd | right | metal5 | 183.0 | 175.8 |
+| vss | right | metal5 | 183.0 | 107.4 |
+| pd | right | metal3 | 183.5 | 177.4 |
+
+Positions are the pin centres from the macro's lower-left corner. The deep n-wells keep at least 13.6 um to the macro's edge, because the LEF carries no keep-out. On its merged extraction at tt the macro reads the same conversion gain as its cells' own extractions within 0.013 dB (macro_gain, in the run named under Electrical characteristics).
+
+![The macro](macro_layout.png)
 
 | Cell | Width (um) | Height (um) | Area (um2) | Matching |
 |---|---|---|---|---|
 | rf_input | 137.3 | 102.0 | 13995 | the two Cin blocks (six MIM units each) mirrored, Rg between them |
 | gm_pair | 39.3 | 49.8 | 1955 | M1 and M2 A B B A with end dummies, bleeders A B B A, RE units A B B A |
 | quad | 43.3 | 31.3 | 1352 | 2 x 4 common centroid of split halves, RL as D A B B A D |
-| if_buffer | 137.5 | 116.6 | 16032 | followers in mirrored deep n-wells, sinks A B B A, caps and resistors mirrored |
-| lo_limiter | 57.0 | 43.6 | 2485 | the two chains mirrored about a vdd strap, outputs at equal length on the quad's side |
-| bias | 52.3 | 82.9 | 4329 | RB in 5.73 um units with end dummies, PMOS mirror interdigitated in one row, MN1 between halves of MN2 |
+| if_buffer | 137.5 | 116.6 | 16032 | followers in mirrored deep n-wells, sinks A B B A, caps, resistors and wake switches mirrored |
+| lo_limiter | 57.0 | 44.0 | 2508 | the two chains with their power-down switches mirrored about a vdd strap, outputs at equal length on the quad's side |
+| bias | 66.3 | 86.9 | 5754 | RB in 5.73 um units with end dummies, PMOS mirror interdigitated in one row, MN1 between halves of MN2 |
 
-The cells add up to about 40,100 um2. The MIM caps of `rf_input` and `if_buffer` take most of it.
-
-![The six cells, placed roughly as in the macro's floorplan](cells_layout.png)
+![The six cells](cells_layout.png)
 
 ## Doubal I/Q: the I/Q pair with a 25 % LO
 
-`doubal_iq` gives the same downconversion in two channels 90 degrees apart, for a low-IF or image-reject receiver. It takes the LO at twice its frequency (846.44 MHz), divides it by two into four 25 % pulses and steers one Gm pair through eight switches, so that each Gm drain sees exactly one conducting switch at every instant. A channel reads 9.6 to 9.8 dB of conversion gain from the source EMF over the four corners, the two channels match within 0.005 dB and 0.02 degrees, and the whole IP draws 12.9 mW at tt. `bias`, `rf_input` and `gm_pair` are doubal's cells, unchanged and simulated from their extracted layouts. The four new cells are schematics with estimated wire loads, since the plan draws them after the macro.
+`doubal_iq` gives the same downconversion in two channels 90 degrees apart, for a low-IF or image-reject receiver. It takes the LO at twice its frequency (846.44 MHz), divides it by two into four 25 % pulses and steers one Gm pair through eight switches, so that each Gm drain sees exactly one conducting switch at every instant. A channel reads 9.6 to 9.8 dB of conversion gain from the source EMF over the four corners, the two channels match within 0.005 dB and 0.02 degrees, and the whole IP draws 13.1 mW at tt. `bias`, `rf_input` and `gm_pair` are doubal's cells, unchanged and simulated from their extracted layouts. The four new cells are schematics with estimated wire loads, since the plan draws them after the macro.
 
 ```
                             4 x RL_iq, C to vdd
@@ -156,7 +193,7 @@ The cells add up to about 40,100 um2. The MIM caps of `rf_input` and `if_buffer`
 
 | Pin | Direction | Function | Notes |
 |---|---|---|---|
-| vdd | supply | 1.71 to 1.89 V | 12.9 mW at tt with the LO running |
+| vdd | supply | 1.71 to 1.89 V | 13.1 mW at tt with the LO running |
 | vss | ground | substrate and ground | |
 | rf_p, rf_n | input | RF, differential | as doubal's: 10 pF MIM coupling, high impedance, gain taken from the EMF of a 200 ohm source |
 | lo2_p, lo2_n | input | 2 f_LO, differential | 846.44 MHz, -5 dBm from 100 ohm differential (0.503 V peak EMF), AC-coupled into self-biased inverters |
@@ -179,25 +216,25 @@ With the LO absent the LO path rests with all four pulses low, no switch conduct
 
 ### Electrical characteristics
 
-Min, typ and max are taken over the four locked corners of doubal, which signoff/doubal_iq.toml writes out. Typ is tt. Every figure comes from one `.ci/run` on a clean clone of commit 7b5e7eb with an empty HOME, whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions and the four new cells from their schematics. The rows are our own, since the specification names the variant as later work and locks none of its figures.
+Min, typ and max are taken over the four locked corners of doubal, which signoff/doubal_iq.toml writes out. Typ is tt. Every figure in this table comes from the `.ci/run` on a clean clone of commit 8cb8156 named for doubal, whose `signoff run signoff/doubal_iq.toml` ended SIGNOFF PASS, with the `pd` of the shared bias tied to vss. `bias`, `rf_input` and `gm_pair` are simulated from their merged extractions and the four new cells from their schematics. The rows are our own, since the specification names the variant as later work and locks none of its figures.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Conversion gain of each channel, source EMF to its load, -40 dBm | 9.63 | 9.78 | 9.78 | dB | at least 7 | iq_conv |
-| Gain mismatch between I and Q | 0.0003 | 0.003 | 0.005 | dB | at most 0.3 | iq_conv |
-| Quadrature phase error at 10.7 MHz | 0.001 | 0.012 | 0.020 | deg | at most 2 | iq_conv |
-| Image rejection from the I and Q phasors | 71.7 | 73.7 | 78.8 | dB | at least 30 | iq_conv |
+| Gain mismatch between I and Q | 0.0004 | 0.003 | 0.003 | dB | at most 0.3 | iq_conv |
+| Quadrature phase error at 10.7 MHz | 0.002 | 0.012 | 0.021 | deg | at most 2 | iq_conv |
+| Image rejection from the I and Q phasors | 73.0 | 73.7 | 80.4 | dB | at least 30 | iq_conv |
 | Image rejection left by the LO path and switches, 30 mismatch samples at tt | 33.3 | 45.6 (median) | 62.4 | dB | at least 25 in each | iq_lo_settled |
 | Compression, gain at -40 dBm less gain at -18 dBm | 0.27 | 0.33 | 0.44 | dB | at most 1 | iq_conv |
 | DSB noise figure estimate, I and Q | 8.21 | 8.93 | 9.31 | dB | at most 11 | nf_iq (estimate) |
-| Supply power with the LO running | 9.69 | 12.95 | 17.45 | mW | at most 15 at tt | iq_conv |
+| Supply power with the LO running | 9.79 | 13.10 | 17.67 | mW | at most 15 at tt | iq_conv |
 | LO path at full swing with its pulses in order, from a 1 us supply ramp | 0.90 | 0.90 | 0.96 | us | at most 2 | iq_lo_start |
 | Duty servo overshoot after a kick on its integrating node | 0.56 | 3.27 | 3.27 | % | at most 10, one overshoot | iq_servo_step |
 | Lowest crossing of adjacent pulses at the switch gates | 0.886 | 0.926 | 0.951 | vdd | at least 0.75 | iq_lo_settled |
 
-Power is limited at tt only, so the ff_hot figure (17.45 mW) is no miss. The nominal image rejection is set by the simulator's numerical noise, not by the circuit. Under mismatch the LO path and the switches leave a phase error of 0.13 degrees sigma (0.53 at most) and a gain error of 0.14 dB sigma (0.38 at most), from which the least sample reads 33.3 dB. The load resistors' mismatch, which adds its own gain error at the IF, is not in that bench.
+Power is limited at tt only, so the ff_hot figure (17.67 mW) is no miss. The nominal image rejection is set by the simulator's numerical noise, not by the circuit. Under mismatch the LO path and the switches leave a phase error of 0.13 degrees sigma (0.53 at most) and a gain error of 0.14 dB sigma (0.38 at most), from which the least sample reads 33.3 dB. The load resistors' mismatch, which adds its own gain error at the IF, is not in that bench.
 
-Design figures of the same run:
+Design figures of the `.ci/run` at 7b5e7eb, before the stiff `vbuf` of the bias, which raised the variant's power by 0.15 mW at tt:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -213,7 +250,7 @@ Design figures of the same run:
 | Frozen-phase gain Gc beside the transient gain, I (dB, nf_iq) | 10.12 / 9.77 | 9.94 / 9.61 | 9.97 / 9.68 | 10.08 / 9.63 |
 | Output noise shares, I: Gm pair, source, switches and loads, buffer (%, nf_iq) | 68, 17, 10, 5 | 64, 20, 11, 5 | 67, 15, 12, 5 | 69, 16, 9, 6 |
 
-The noise figure is referred to the transient gain, the larger of the two estimates at every corner (doc/noise_estimate.md, section on the I/Q variant). At ss_cold the follower keeps 0.10 mA at the negative peak of the -18 dBm tone and the sink 0.10 V of headroom, the thinnest figures of the buffers. The planted fault `iq_p90_p270_swap` swaps the p90 and p270 gates on the gm_p side of `quad_iq`. In the same run it dropped the Q gain to -27 to -33 dB and the image rejection to -0.1 dB at every corner, so image_rejection failed as it must. The LO path was also run at the three crossings of the ranges (doc/crossings.md), where it settles in 0.90 to 0.94 us and its pulses cross at 0.87 vdd or above.
+The noise figure is referred to the transient gain, the larger of the two estimates at every corner (doc/noise_estimate.md, section on the I/Q variant). At ss_cold the follower keeps 0.10 mA at the negative peak of the -18 dBm tone and the sink 0.10 V of headroom, the thinnest figures of the buffers. The planted fault `iq_p90_p270_swap` swaps the p90 and p270 gates on the gm_p side of `quad_iq`. In the run at 8cb8156 it dropped the Q gain to -26 to -33 dB and the image rejection to -0.17 to -0.07 dB at every corner, so image_rejection failed as it must. The LO path was also run at the three crossings of the ranges (doc/crossings.md), where it settles in 0.90 to 0.94 us and its pulses cross at 0.87 vdd or above.
 
 ### Cell benches
 
@@ -236,4 +273,4 @@ The limiter bench loads each output with two kit inverters, about the 42 fF of t
 
 ![The four pulses at the switch gates and the I and Q outputs at tt](iq_pulses.png)
 
-The plot is made by `make plots` (doc/plots.py, function iq_pulses) from the transient of the nf_iq bench at tt of the same CI run.
+The plot is made by `make plots` (doc/plots.py, function iq_pulses) from the transient of the nf_iq bench at tt of the `.ci/run` at 8cb8156.

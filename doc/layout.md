@@ -4,7 +4,7 @@ All six leaf cells are drawn, and `layout/doubal.tcl` places and wires them as o
 
 ![The six cells, placed roughly as in the macro's floorplan](cells_layout.png)
 
-The picture is made by `make picture` (`layout/picture.py`, KLayout's Python module) from the GDS files. It stacks `rf_input`, `gm_pair`, `quad` and `if_buffer` from the bottom up, with `lo_limiter` left of the quad and `bias` right of the Gm pair. It is no macro: the cells are not wired to each other.
+The picture is made by `make picture` (`layout/picture.py`, KLayout's Python module) from the GDS files. It stacks `rf_input`, `gm_pair`, `quad` and `if_buffer` from the bottom up, with `lo_limiter` left of the quad and `bias` right of the Gm pair. The cells are not wired to each other there; the macro is in its own section below.
 
 | Cell | Width (um) | Height (um) | Area (um2) | Devices drawn |
 |---|---|---|---|---|
