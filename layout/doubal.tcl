@@ -275,8 +275,8 @@ wire vcm {xbias vcm} {xrf vcm} [list [list x [dict get $column vcm]] [list y $vc
 
 # pd: from the right edge into the bias, up the bias's right side to the followers, and
 # across the gap between the quad and the followers to the limiter's top edge. It leaves
-# the bias on metal3, since the bias has metal2 under its pin, and crosses the gap on
-# metal4, since vbn and vbuf run through the same gap on metal2.
+# the bias on its pin's metal3 and crosses the gap on metal4, since vbn and vbuf run
+# through the same gap on metal2.
 set pd_x [expr {$bias_right + 1.2}]
 set pd_gap_y [expr {$mix_y + 1.2}]
 wire pd {xbias pd} {xbuf pd} [list [list x $pd_x m3] [list y [py xbuf pd]] [list x [px xbuf pd]]]
