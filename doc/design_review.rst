@@ -256,4 +256,4 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - The macro, the power-down rows and the channel mismatch add at least 17 minutes to the 2-core run of 55.
      - serious (budget)
      - conv's and the model's transients start with both quad gates held high at the operating point, so the follower coupling starts at its running charge and 0.2 us of settling replaces 1.2 us. The gain moved by 0.006 to 0.007 dB in conv and by 0.003 to 0.008 dB in the model's transient at the four corners. The fault re_short aims at model_iip3 (J7).
-     - The 2-core run recorded in the README.
+     - The 2-core run recorded in the README: at 790ec06, 54.8 minutes and 100.6 CPU minutes in all, 34.0 minutes and 65.7 CPU minutes of them for signoff/doubal.toml.
