@@ -51,8 +51,8 @@ rload_q ifq_p ifq_n 1k
 cload_q ifq_p ifq_n 2p
 
 * The operating point holds the four pulses high: with every switch on, each load carries its mean
-* current, so the follower coupling caps start charged as they run. Left alone, the LO path rests
-* with every pulse low, and the follower gates then take about a microsecond to recover through vbuf.
+* current, so the follower coupling caps start charged as they run. Without it, the operating point
+* has every pulse low, and the follower gates then take about a microsecond to recover through vbuf.
 .ic v(xdut.p0)={vdd} v(xdut.p90)={vdd} v(xdut.p180)={vdd} v(xdut.p270)={vdd}
 
 .control

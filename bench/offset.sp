@@ -28,7 +28,9 @@ cload if_p if_n 2p
 set num_threads=1
 save if_p if_n
 
-* 40 LO periods after 200 ns of settling
+* 40 LO periods from 200 ns
+* The window lies inside the 0.5 us settling of the follower coupling, so it holds the step that
+* the LO's start puts on the load nodes as well as the offset.
 tran 10p 294.51n 200n
 linearize
 let offset_mv = 1000*mean(v(if_p) - v(if_n))

@@ -145,8 +145,8 @@ The architecture was reviewed before design by reviewers who had no part in it, 
    * - H4
      - At -15 dBm the quad gate crossing fell to 0.675 vdd at ss_cold and the Gm drain margin under the -18 dBm tone to 0.032 V at ss_hot.
      - minor
-     - The datasheet gives the LO range from ``make lo_range``, which runs lo_start, conv and nf at -15, -10, 0 and +5 dBm: every row holds over the whole range, and the crossing holds its 0.75 vdd target from -10 dBm up.
-     - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (open in signoff/pending) and the drain margin 0.035 V at ss_hot.
+     - The datasheet gives the LO range from ``make lo_range``, which runs lo_start, conv and nf at -15, -10, 0 and +5 dBm: every row holds over the whole range on the nominal circuit, and the crossing holds its 0.75 vdd target from -10 dBm up.
+     - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (0.835 vdd in conv with the later, stronger output stage, README) and the drain margin 0.035 V at ss_hot.
    * - E1
      - The single mixer's skewed limiter stages would give both 2 f_LO clocks the same excess duty, which a servo on their difference cannot see. Both divider latches would then be transparent together for 50 to 85 ps of each edge, and p0 and p180 would come out wider than p90 and p270 (0.6 dB of I to Q gain error at tt, 1.0 dB at ss_cold, image rejection 29 and 25 dB).
      - serious
@@ -257,3 +257,8 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - serious (budget)
      - conv's and the model's transients start with both quad gates held high at the operating point, so the follower coupling starts at its running charge and 0.2 us of settling replaces 1.2 us. The gain moved by 0.006 to 0.007 dB in conv and by 0.003 to 0.008 dB in the model's transient at the four corners. The fault re_short aims at model_iip3 (J7).
      - The 2-core run recorded in the README: at 790ec06, 54.8 minutes and 100.6 CPU minutes in all, 34.0 minutes and 65.7 CPU minutes of them for signoff/doubal.toml.
+   * - L1
+     - At -15 dBm and ss_cold most mismatch samples put the quad gate duty outside 45 to 55 %, and some gain under 4 dB.
+     - minor
+     - The datasheet gives the LO as -5 to +5 dBm.
+     - doc/failures/lo-weak-input-duty.md

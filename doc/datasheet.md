@@ -32,7 +32,7 @@ Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz 
 | vss | ground | substrate and ground | |
 | pd | input | power-down, active high | CMOS level in the vdd domain. High turns every current off (14 nA at tt, 4.3 uA at ff_hot); after it falls the LO and the IF common mode are back within 2 us (section Power-down). Tie to vss if unused. |
 | rf_p, rf_n | input | RF, differential | AC-coupled by 10 pF MIM caps; the gates sit at vcm behind 20 kohm. Not matched: the input is high impedance and the gain is taken from the EMF of a 200 ohm differential source. |
-| lo_p, lo_n | input | LO, differential | -5 dBm from 100 ohm differential at 423.22 MHz (0.503 V peak EMF), -15 to +5 dBm. AC-coupled into a self-biased first inverter. |
+| lo_p, lo_n | input | LO, differential | -5 dBm from 100 ohm differential at 423.22 MHz (0.503 V peak EMF), -5 to +5 dBm. AC-coupled into a self-biased first inverter. |
 | if_p, if_n | output | IF, differential | Source followers. The DC level is 0.42 V (ss_cold) to 0.73 V (ff_hot), 0.56 V at tt. Specified into 1 kohm in parallel with 2 pF, differential, with no DC path. |
 
 ## Operating conditions
@@ -43,10 +43,10 @@ Doubal converts a 433.92 MHz ISM-band signal to a 10.7 MHz IF with a 423.22 MHz 
 | Temperature | -40 | 27 | 85 | C |
 | RF frequency | | 433.92 | | MHz |
 | LO frequency (low side) | | 423.22 | | MHz |
-| LO level, available from 100 ohm differential | -15 | -5 | +5 | dBm |
+| LO level, available from 100 ohm differential | -5 | -5 | +5 | dBm |
 | IF load, differential | | 1 kohm in parallel with 2 pF | | |
 
-The LO range is the one over which every row that was run holds at the four locked corners. It comes from the LO range run (doc/lo_range.md), which ran lo_start, conv and nf at -15, -10, 0 and +5 dBm at each corner with all six cells drawn and extracted, on the limiter before its power-down switches (work tree of commit b6dc89a). Gain, power at tt, the noise figure estimate, LO settling, the Gm drain margin and compression held over the whole range. The limiter with its power-down switches and stronger output stage was run again at -15 dBm (work tree of commit 8cb8156): lo_start reads a quad gate crossing of 0.81 to 0.90 vdd and a duty of 51.7 to 52.9 % at the four corners, and conv at ss_cold reads 7.19 dB of gain and a crossing of 0.835 vdd, so the crossing now holds its 0.75 vdd design target at -15 dBm. At -20 dBm, below the range, the duty at ss_cold reaches 62.8 % and lo_start no longer settles (doc/failures/lo-weak-input-duty.md). The offset and the model were run at -5 dBm only.
+The LO range starts at -5 dBm, the lowest level that was run under mismatch (lo_start's 30 samples at tt in CI, and at ss_cold outside CI). From -15 to +5 dBm every row that was run holds at the four locked corners on the nominal circuit only. That comes from the LO range run (doc/lo_range.md), which ran lo_start, conv and nf at -15, -10, 0 and +5 dBm at each corner with all six cells drawn and extracted, on the limiter before its power-down switches (work tree of commit b6dc89a). Gain, power at tt, the noise figure estimate, LO settling, the Gm drain margin and compression held over that range. The limiter with its power-down switches and stronger output stage was run again at -15 dBm (work tree of commit 8cb8156): lo_start reads a quad gate crossing of 0.81 to 0.90 vdd and a duty of 51.7 to 52.9 % at the four corners, and conv at ss_cold reads 7.19 dB of gain and a crossing of 0.835 vdd, so on the nominal circuit the crossing holds its 0.75 vdd design target at -15 dBm. Under mismatch at ss_cold, -15 dBm fails. In most samples the LO duty at the quad gates leaves 45 to 55 %, the two gates can be low at once, and some samples read less than 4 dB of conversion gain. The first stage then swings too little for the trip offsets of the later stages (doc/failures/lo-weak-input-duty.md). At -20 dBm the duty of the nominal circuit at ss_cold reaches 62.8 % and lo_start no longer settles. The +5 dBm end was run on the nominal circuit only, and the offset and the model at -5 dBm only.
 
 The supply with the LO absent is higher than with it running, because the limiter then rests at its trip points (section Power-down).
 
@@ -63,7 +63,7 @@ Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_co
 | Model gain against the transistors, magnitude | 0.17 | 0.25 | 0.28 | dB | at most 0.5 | model and extracted, model bench |
 | Gain compression at -18 dBm available | 0.13 | 0.19 | 0.31 | dB | at most 1 (own) | extracted, conv |
 | Supply power with the LO running | 6.45 | 9.37 | 13.89 | mW | at most 12 at tt | extracted, conv |
-| IF output offset, sigma of 30 mismatch samples, tt | | 4.19 | | mV | at most 10 | extracted, offset |
+| IF output offset 0.2 to 0.29 us after the LO starts, sigma of 30 mismatch samples, tt | | 4.19 | | mV | at most 10 | extracted, offset |
 | Bias settling after a 1 us supply ramp | 1.25 | 1.52 | 1.88 | us | at most 2 | extracted, bias_start |
 | Bias reference current, least of three starts | 16.9 | 25.3 | 37.3 | uA | at least 1 | extracted, bias_start |
 | IF common mode within 20 mV of final after a 1 us supply ramp | 1.32 | 1.58 | 1.92 | us | | extracted, bias_start |
@@ -74,7 +74,7 @@ Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_co
 | Highest voltage of either quad gate | 1.79 | 1.88 | 1.95 | V | at most 1.95 (own) | extracted, conv |
 | Least Gm drain margin above Vdsat, -40 dBm | 0.154 | 0.407 | 0.407 | V | at least 0.1 (own) | extracted, conv |
 
-Power is limited at tt only, and the ff_hot figure (13.89 mW) is no miss. The highest quad gate voltage is 1.879 V at tt (vdd 1.80 V), 1.830 V at ss_cold, 1.794 V at ss_hot and 1.947 V at ff_hot (vdd 1.89 V), where the Gm drain's kick through the quad's gate capacitance lifts the high gate on each LO edge. The limiter's output stage (MP4 96 um, MN4 12 um) holds it 3 mV inside the 1.95 V to which the kit's 1.8 V models hold (doc/failures/lo-gate-overshoot-ff-hot.md). The least gate voltage is -16 to -33 mV. At the crossing of the ranges at ff, 1.71 V and 85 C, conv reads 6.94 dB and a crossing of 0.81 vdd (doc/crossings.md). The other two crossings were last run with only the core drawn, where every row held.
+Power is limited at tt only, and the ff_hot figure (13.89 mW) is no miss. The offset bench starts the LO at the operating point and averages 0.2 to 0.29 us after it starts. That window lies inside the settling of the follower coupling (100 kohm on 5 pF, 0.5 us), so the figure holds the step that the load nodes make when the LO starts, carried across the coupling caps, and is not the settled offset. The highest quad gate voltage is 1.879 V at tt (vdd 1.80 V), 1.830 V at ss_cold, 1.794 V at ss_hot and 1.947 V at ff_hot (vdd 1.89 V), where the Gm drain's kick through the quad's gate capacitance lifts the high gate on each LO edge. The limiter's output stage (MP4 96 um, MN4 12 um) holds it 3 mV inside the 1.95 V to which the kit's 1.8 V models hold (doc/failures/lo-gate-overshoot-ff-hot.md). The least gate voltage is -16 to -33 mV. At the crossing of the ranges at ff, 1.71 V and 85 C, conv reads 6.94 dB and a crossing of 0.81 vdd (doc/crossings.md). The other two crossings were last run with only the core drawn, where every row held.
 
 ## Power-down
 
@@ -212,7 +212,7 @@ Both loads of a channel conduct in the same two quarters, so they carry a common
 
 The buffers are doubal's followers with their sinks set by a res_high_po reference of their own (0.89 mA at tt and 0.71 mA at ss_cold) rather than by the constant-gm current, which would fall to 0.35 mA at ss_cold and cut the falling follower off under the -18 dBm tone. At ss_cold the mean sink current is 1.54 times the 0.46 mA peak load current, and at the negative peak of the tone, where its headroom is least, the sink still carries 0.65 mA. The coupling time constant is 0.2 us.
 
-With the LO absent the LO path rests with all four pulses low, no switch conducts and the loads rise to vdd. When the LO starts, the follower gates refill from vbuf, so the IF outputs need about a microsecond to reach their common mode (doc/failures/iq-start-state.md). The whole-circuit benches start with the pulses held high to skip that.
+With the LO absent the two duty servos of lo_limiter_2x oscillate by themselves, so the four pulses keep toggling at a few MHz (signoff/pending, iq_lo_absent). When the LO starts from the operating point, where every pulse is low, the follower gates refill from vbuf, so the IF outputs need about a microsecond to reach their common mode (doc/failures/iq-start-state.md). The whole-circuit benches start with the pulses held high to skip that.
 
 ### Electrical characteristics
 
