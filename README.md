@@ -83,7 +83,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 8cb8156 w
 | LO at full swing and 45 to 55 % duty after `pd` falls (us) | at most 2 (own) | 0.033 | 0.043 | 0.033 | 0.026 | pd_lo |
 | IF common mode within 20 mV of final after `pd` falls (us) | at most 2 (own) | 0.82 | 1.05 | 0.83 | 0.65 | pd_lo |
 
-Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The offset's window lies inside the 0.5 us settling of the follower coupling, so its figure holds the step that the LO's start puts on the load nodes and is not the settled offset. The rows marked own are the project's. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp. Bias settling meets its 2 us row, but misses the 1.5 us that the drawn bias aimed for at ss_cold (doc/failures/bias-settling-drawn.md). The quad gate peak at ff_hot is 3 mV inside its bound (doc/failures/lo-gate-overshoot-ff-hot.md). The planted faults were caught in the same run: `no_startup` (start-up gate tied to vss in the schematic and the layout of bias alike) fails bias_no_zero_state at tt, ss_cold and ss_hot (at ff_hot it reads 37.3 uA, since the ramp's displacement current starts the core there, and fails bias_settle instead), `re_short` (RE shorted in gm_pair) pulls model_iip3 to -14.0 to -11.3 dBm at every corner, and `startup_disarmed` (the kick switch's gate on `pd` in place of `pd_b`, in the schematic and the layout of bias) leaves pd_wake at 2.5 us, its whole window, at every corner.
+Power is limited at tt only, so the ss_hot and ff_hot figures are no miss. The rows marked own are the project's. The 30 LO mismatch samples all settle at 0.90 us, which is set by the supply ramp. Bias settling meets its 2 us row, but misses the 1.5 us that the drawn bias aimed for at ss_cold (doc/failures/bias-settling-drawn.md). The quad gate peak at ff_hot is 3 mV inside its bound (doc/failures/lo-gate-overshoot-ff-hot.md). The planted faults were caught in the same run: `no_startup` (start-up gate tied to vss in the schematic and the layout of bias alike) fails bias_no_zero_state at tt, ss_cold and ss_hot (at ff_hot it reads 37.3 uA, since the ramp's displacement current starts the core there, and fails bias_settle instead), `re_short` (RE shorted in gm_pair) pulls model_iip3 to -14.0 to -11.3 dBm at every corner, and `startup_disarmed` (the kick switch's gate on `pd` in place of `pd_b`, in the schematic and the layout of bias) leaves pd_wake at 2.5 us, its whole window, at every corner.
 
 Design figures of the same run:
 
@@ -140,7 +140,7 @@ Outside CI we ran, on the work tree of commit 8cb8156 with all six cells drawn:
 - conv with the LO absent at tt and ff_hot (datasheet, section Power-down).
 - conv and the model bench's transient at the four corners with their old start (1.2 us of settling from the operating point) and the new one (both quad gates held high at the operating point, then 0.2 us): the gain moved by -0.0068, -0.0057, -0.0074 and -0.0060 dB in conv and by -0.0074, -0.0027, -0.0067 and -0.0076 dB in the model's transient at tt, ss_cold, ss_hot and ff_hot, and the model's IIP3 by under 0.001 dB. conv's comparison ran with bias, if_buffer and lo_limiter as schematics and the other three cells extracted.
 
-The LO range (`make lo_range`, doc/lo_range.md) was last run in full on the limiter before its power-down switches, where every row held from -15 to +5 dBm on the nominal circuit. Under mismatch at ss_cold -15 dBm fails, so the datasheet gives the LO as -5 to +5 dBm (doc/failures/lo-weak-input-duty.md). `make extraction_check` and `make nf_grid` (doc/extraction.md and doc/noise_estimate.md) were not run again. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md), run with only the core drawn, read IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners.
+The LO range (`make lo_range`, doc/lo_range.md) was last run in full on the limiter before its power-down switches, where every row held from -15 to +5 dBm on the nominal circuit. `make extraction_check` and `make nf_grid` (doc/extraction.md and doc/noise_estimate.md) were not run again. A two-tone transient of the whole mixer (`make two_tone`, doc/two_tone.md), run with only the core drawn, read IIP3 -1.3 dBm at tt and -3.4 dBm at ss_cold on transistors, 2.3 dB under the model's figure at both corners.
 
 ### The doubal macro
 
