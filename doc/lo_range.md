@@ -42,7 +42,7 @@ Every bench takes the LO as its peak differential EMF behind 50 ohm a side: lo_s
 
 Every row that was run holds over the whole range, -15 to +5 dBm, at the four corners on the nominal circuit. In this run the quad gate crossing held its 0.75 vdd target from -10 dBm up: at -15 dBm it fell to 0.705 vdd in lo_start and 0.719 vdd in conv at ss_cold. Note that a schematic run of the limiter, before it was drawn, read 0.772 vdd at ss_cold and -15 dBm. The drawn limiter's wiring loads its first stages, and the crossing at -15 dBm was lost with it. The stronger output stage that the limiter got with its power-down switches brought it back (0.835 vdd in conv at ss_cold, README).
 
-Under mismatch at ss_cold the LO at -15 dBm fails: in most samples the duty at the quad gates leaves 45 to 55 % (doc/failures/lo-weak-input-duty.md). So the datasheet gives the LO as -5 to +5 dBm, whose lower end is the lowest level that was run under mismatch.
+The datasheet gives the LO as -5 to +5 dBm, because under mismatch at ss_cold -15 dBm fails (doc/failures/lo-weak-input-duty.md).
 
 The thinnest figure is the Gm drain margin under the -18 dBm tone at ss_hot, 0.035 V at -15 dBm and 0.041 V at -10 dBm, against 0.053 V at 0 dBm. It stays positive everywhere. At 0 dBm and ss_cold the nominal LO duty is 53.4 %, just over the 53 % that the limiter aims for at -5 dBm.
 
