@@ -146,7 +146,7 @@ The architecture was reviewed before design by reviewers who had no part in it, 
      - At -15 dBm the quad gate crossing fell to 0.675 vdd at ss_cold and the Gm drain margin under the -18 dBm tone to 0.032 V at ss_hot.
      - minor
      - The datasheet gives the LO range from ``make lo_range``, which runs lo_start, conv and nf at -15, -10, 0 and +5 dBm: every row holds over the whole range on the nominal circuit, and the crossing holds its 0.75 vdd target from -10 dBm up.
-     - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (0.835 vdd in conv with the later, stronger output stage, README) and the drain margin 0.035 V at ss_hot.
+     - doc/lo_range.md, with all six cells drawn: at -15 dBm the crossing reads 0.705 vdd at ss_cold (0.835 vdd in conv with the later, stronger output stage, extracted, work tree of 8cb8156) and the drain margin 0.035 V at ss_hot.
    * - E1
      - The single mixer's skewed limiter stages would give both 2 f_LO clocks the same excess duty, which a servo on their difference cannot see. Both divider latches would then be transparent together for 50 to 85 ps of each edge, and p0 and p180 would come out wider than p90 and p270 (0.6 dB of I to Q gain error at tt, 1.0 dB at ss_cold, image rejection 29 and 25 dB).
      - serious

@@ -204,7 +204,7 @@ The same commit pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) 
 
 A last clean-clone run on all 8 cores, at f51c0b6 (documents only after 790ec06), printed the same figures and took 60.3 CPU minutes for doubal (9.5 minutes wall), 27.1 for doubal_iq, 3.6 for the macro, 1.1 for the six cells and 94.6 in all (19.5 minutes wall).
 
-The machine ran slower when the benches were next run, unchanged, at 52bd429 (documents and two bench comments after f51c0b6). On cores 2 to 7, beside a 2-core run of 9f49881, the same figures took 154.1 CPU minutes for doubal (28.8 minutes wall), 72.7 for doubal_iq, 7.7 for the macro, 2.1 for the six cells and 241.2 in all (54.6 minutes wall). The 2-core run (`taskset -c 0,1`) took 129.6 for doubal (66.9 minutes wall), 47.2 for doubal_iq (23.8), 6.4 for the macro, 1.6 for the six cells and 189.4 in all, 102.4 minutes wall against CI's 120. lo_start at tt, alone on an idle core of the same machine, took 70 s against about 40 s in the runs above. A last run at 6797b91 (the README and signoff/pending after 52bd429), alone on all 8 cores, printed the same figures and took 117.5 CPU minutes for doubal (17.8 minutes wall), 58.9 for doubal_iq, 5.5 for the macro, 1.5 for the six cells and 187.7 in all (35.8 minutes wall). All three runs are over the plan's 150 CPU minutes, which stays open in signoff/pending (ci_cpu_budget).
+The machine ran slower when the benches were next run, unchanged, at 52bd429 (documents and two bench comments after f51c0b6). On cores 2 to 7, beside a 2-core run of 9f49881, the same figures took 154.1 CPU minutes for doubal (28.8 minutes wall), 72.7 for doubal_iq, 7.7 for the macro, 2.1 for the six cells and 241.2 in all (54.6 minutes wall). The 2-core run (`taskset -c 0,1`) took 129.6 for doubal (66.9 minutes wall), 47.2 for doubal_iq (23.8), 6.4 for the macro, 1.6 for the six cells and 189.4 in all, 102.4 minutes wall against CI's 120. lo_start at tt, alone on an idle core of the same machine, took 70 s against about 40 s in the runs above. A last run at 6797b91 (the README and signoff/pending after 52bd429), alone on all 8 cores, printed the same figures and took 117.5 CPU minutes for doubal (17.8 minutes wall), 58.9 for doubal_iq, 5.5 for the macro, 1.5 for the six cells and 187.7 in all (35.8 minutes wall). The last runs, at 346de30 (documents and signoff/pending after 6797b91), were made side by side. On cores 2 to 7 it took 126.3 CPU minutes for doubal (24.3 minutes wall), 65.8 for doubal_iq, 6.6 for the macro, 2.2 for the six cells and 204.9 in all (47.2 minutes wall). Pinned to cores 0 and 1 it took 112.9 for doubal (58.4 minutes wall), 42.9 for doubal_iq (21.7), 5.8 for the macro, 1.5 for the six cells and 167.0 in all, 90.5 minutes wall against CI's 120. Every one of these runs printed the figures of the run at 8cb8156 and is over the plan's 150 CPU minutes, which stays open in signoff/pending (ci_cpu_budget).
 
 The run at 8cb8156 itself, on cores 2 to 7 beside a 2-core run of the same commit that was stopped for the one of 790ec06, took 79.3 CPU minutes for doubal, 28.9 for doubal_iq, 3.8 for the macro, 1.2 for the six cells and 116.4 in all (29.1 minutes wall). Its model_iip3 bench still ran the model's level sweep of the two-tone plot in Icarus, 116 s of its 130 s at each corner and again under `re_short`, which 790ec06 takes out. The CPU minutes of one circuit vary by about 15 % from run to run on this machine. The plan's line of 80 for doubal was full before the power-down rows (68.8 to 78.3 CPU minutes at 7336ed2 to a363c9e), and three levers paid for them: conv's and the model's transients start from a settled follower state (both quad gates held high at the operating point, then 0.2 us where 1.2 us settled the coupling, which moved the gain by under 0.008 dB at every corner, see above), `re_short` aims at the short bench model_iip3 instead of rerunning the whole model bench with its transient at every corner, and model_iip3 leaves out the model's level sweep. The power-down benches cost about 7 CPU minutes: pd_lo runs 2.8 us of the whole mixer at four corners (about 95 s each), pd_bias a few seconds a corner, and the fault `startup_disarmed` reruns pd_bias.
 

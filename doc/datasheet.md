@@ -74,7 +74,7 @@ Min, typ and max are taken over the four locked corners: tt (1.8 V, 27 C), ss_co
 | Highest voltage of either quad gate | 1.79 | 1.88 | 1.95 | V | at most 1.95 (own) | extracted, conv |
 | Least Gm drain margin above Vdsat, -40 dBm | 0.154 | 0.407 | 0.407 | V | at least 0.1 (own) | extracted, conv |
 
-Power is limited at tt only, and the ff_hot figure (13.89 mW) is no miss. The offset bench starts the LO at the operating point and averages 0.2 to 0.29 us after it starts. That window lies inside the settling of the follower coupling (100 kohm on 5 pF, 0.5 us), so the figure holds the step that the load nodes make when the LO starts, carried across the coupling caps, and is not the settled offset. The highest quad gate voltage is 1.879 V at tt (vdd 1.80 V), 1.830 V at ss_cold, 1.794 V at ss_hot and 1.947 V at ff_hot (vdd 1.89 V), where the Gm drain's kick through the quad's gate capacitance lifts the high gate on each LO edge. The limiter's output stage (MP4 96 um, MN4 12 um) holds it 3 mV inside the 1.95 V to which the kit's 1.8 V models hold (doc/failures/lo-gate-overshoot-ff-hot.md). The least gate voltage is -16 to -33 mV. At the crossing of the ranges at ff, 1.71 V and 85 C, conv reads 6.94 dB and a crossing of 0.81 vdd (doc/crossings.md). The other two crossings were last run with only the core drawn, where every row held.
+Power is limited at tt only, and the ff_hot figure (13.89 mW) is no miss. The offset bench starts the LO at the operating point and averages 0.2 to 0.29 us after it starts. That window lies inside the settling of the follower coupling (100 kohm on 5 pF, 0.5 us), so the figure holds the step that the load nodes make when the LO starts, carried across the coupling caps, and is not the settled offset (doc/failures/offset-window.md). The highest quad gate voltage is 1.879 V at tt (vdd 1.80 V), 1.830 V at ss_cold, 1.794 V at ss_hot and 1.947 V at ff_hot (vdd 1.89 V), where the Gm drain's kick through the quad's gate capacitance lifts the high gate on each LO edge. The limiter's output stage (MP4 96 um, MN4 12 um) holds it 3 mV inside the 1.95 V to which the kit's 1.8 V models hold (doc/failures/lo-gate-overshoot-ff-hot.md). The least gate voltage is -16 to -33 mV. At the crossing of the ranges at ff, 1.71 V and 85 C, conv reads 6.94 dB and a crossing of 0.81 vdd (doc/crossings.md). The other two crossings were last run with only the core drawn, where every row held.
 
 ## Power-down
 

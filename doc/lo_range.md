@@ -40,7 +40,7 @@ Every bench takes the LO as its peak differential EMF behind 50 ohm a side: lo_s
 
 ## Range
 
-Every row that was run holds over the whole range, -15 to +5 dBm, at the four corners on the nominal circuit. In this run the quad gate crossing held its 0.75 vdd target from -10 dBm up: at -15 dBm it fell to 0.705 vdd in lo_start and 0.719 vdd in conv at ss_cold. Note that a schematic run of the limiter, before it was drawn, read 0.772 vdd at ss_cold and -15 dBm. The drawn limiter's wiring loads its first stages, and the crossing at -15 dBm was lost with it. The stronger output stage that the limiter got with its power-down switches brought it back (0.835 vdd in conv at ss_cold, README).
+Every row that was run holds over the whole range, -15 to +5 dBm, at the four corners on the nominal circuit. In this run the quad gate crossing held its 0.75 vdd target from -10 dBm up: at -15 dBm it fell to 0.705 vdd in lo_start and 0.719 vdd in conv at ss_cold. Note that a schematic run of the limiter, before it was drawn, read 0.772 vdd at ss_cold and -15 dBm. The drawn limiter's wiring loads its first stages, and the crossing at -15 dBm was lost with it. The stronger output stage that the limiter got with its power-down switches brought it back (0.835 vdd in conv at ss_cold on the extracted cells, work tree of commit 8cb8156).
 
 The datasheet gives the LO as -5 to +5 dBm, because under mismatch at ss_cold -15 dBm fails (doc/failures/lo-weak-input-duty.md).
 
